@@ -1,0 +1,24 @@
+* Narif bench fixture
+.param cal_in_mv=20 cal_th_mv=144
+Vdd vdd 0 {vdd}
+
+* references through their source impedances
+Vvcm vcm_ref 0 0.4
+Rvcm vcm_ref vcm 10k
+Vcin cal_in_ref 0 {0.4 + cal_in_mv * 1m}
+Rcin cal_in_ref cal_in 1k
+Vcth cal_th_ref 0 {0.4 + cal_th_mv * 1m}
+Rcth cal_th_ref cal_th 1k
+
+* differential input from the bench's source sd, through the source impedance
+Vcmi cmi 0 0.4
+Esp sp cmi sd 0 0.5
+Esn sn cmi sd 0 -0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* filter and the ADC driver it loads
+Xnarif inp inn outp outn vcm cal_in cal_th code0 code1 code2 code3 code4
++ bias_en cal_en rep_rst chop strobe cmp vdd 0 narif
+Cadcp outp 0 0.25p
+Cadcn outn 0 0.25p

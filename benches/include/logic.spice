@@ -1,0 +1,44 @@
+* Narif calibration logic in co-simulation
+.param held=0
+.param held_code0=0 held_code1=0 held_code2=0 held_code3=0 held_code4=0
+.param held_cal_en=0 held_cal_done=1 held_rep_rst=0 held_chop=0 held_strobe=0
+
+* bench clock and power-on reset
+Vclk clk 0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
+Vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vdd})
+
+* Once the code is held, every output stays at its last level and bias_en follows wake. Icarus can
+* run only once in a process, so the held state replaces the co-simulation instead of restarting it.
+.if (held == 0)
+Ain [clk rst_n wake cmp] [clk_d rst_n_d wake_d cmp_d] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+Acal [clk_d rst_n_d wake_d cmp_d]
++ [code4_d code3_d code2_d code1_d code0_d cal_en_d cal_done_d bias_en_d rep_rst_d chop_d strobe_d]
++ narif_cal
+.model narif_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/narif_cal.vvp"]
+Aout_code0 [code0_d] [code0] logic_out
+Aout_code1 [code1_d] [code1] logic_out
+Aout_code2 [code2_d] [code2] logic_out
+Aout_code3 [code3_d] [code3] logic_out
+Aout_code4 [code4_d] [code4] logic_out
+Aout_cal_en [cal_en_d] [cal_en] logic_out
+Aout_cal_done [cal_done_d] [cal_done] logic_out
+Aout_bias_en [bias_en_d] [bias_en] logic_out
+Aout_rep_rst [rep_rst_d] [rep_rst] logic_out
+Aout_chop [chop_d] [chop] logic_out
+Aout_strobe [strobe_d] [strobe] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
+.else
+Vheld_code0 code0 0 {held_code0 * vdd}
+Vheld_code1 code1 0 {held_code1 * vdd}
+Vheld_code2 code2 0 {held_code2 * vdd}
+Vheld_code3 code3 0 {held_code3 * vdd}
+Vheld_code4 code4 0 {held_code4 * vdd}
+Vheld_cal_en cal_en 0 {held_cal_en * vdd}
+Vheld_cal_done cal_done 0 {held_cal_done * vdd}
+Vheld_bias_en bias_en wake 0
+Vheld_rep_rst rep_rst 0 {held_rep_rst * vdd}
+Vheld_chop chop 0 {held_chop * vdd}
+Vheld_strobe strobe 0 {held_strobe * vdd}
+.endif
+Rdone cal_done 0 1meg

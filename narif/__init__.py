@@ -1,0 +1,1 @@
+"""Narif measurement code"""

@@ -1,0 +1,30 @@
+* Narif filter top
+.subckt narif inp inn outp outn vcm cal_in cal_th
++ code0 code1 code2 code3 code4 bias_en cal_en rep_rst chop strobe cmp vdd vss
+
+* filter and replica on one bias line
+Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 vdd vss biquad
+Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g vdd vss replica
+Xbias vbp bias_en_g code0_g code1_g code2_g code3_g code4_g vdd vss bias
+Xcmp capp capn strobe_g decision vdd vss strongarm
+
+* drive the switch gates from the logic
+Xbc0 code0_g code0 vdd vss sg13g2_buf_1
+Xbc1 code1_g code1 vdd vss sg13g2_buf_1
+Xbc2 code2_g code2 vdd vss sg13g2_buf_1
+Xbc3 code3_g code3 vdd vss sg13g2_buf_1
+Xbc4 code4_g code4 vdd vss sg13g2_buf_1
+Xbbe bias_en_g bias_en vdd vss sg13g2_buf_1
+Xbce cal_en_g cal_en vdd vss sg13g2_buf_1
+Xbrr rst_g rep_rst vdd vss sg13g2_buf_1
+Xbch chop_g chop vdd vss sg13g2_buf_1
+Xbst strobe_g strobe vdd vss sg13g2_buf_1
+
+* return the decision to the logic
+Xbcm cmp decision vdd vss sg13g2_buf_1
+
+* wire loads of the long runs
+XWvbp vbp vss cparasitic c=150f
+XWcm1 cm1 vss cparasitic c=20f
+XWcm2 cm2 vss cparasitic c=10f
+.ends narif

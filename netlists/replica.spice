@@ -1,0 +1,19 @@
+* Narif replica integrator
+.subckt replica cal_in cal_th vcm capp capn vbp chop rst en vdd vss
+
+* switches and ota
+Xsw cal_in cal_th vcm inp_ota inn_ota outp_ota outn_ota capp capn vbp vbp_rep chop rst en vdd vss repsw
+Xota inp_ota inn_ota outp_ota outn_ota vcm cm cm vbp_rep nb nb pb pb vdd vss ota
+
+* Crep, all on the capacitor side of the output chopper
+XCa capp capn cap_cmim w=39u l=39u
+XCb capn capp cap_cmim w=39u l=39u
+XCgp capp vss cap_cmim w=18.2u l=18.2u
+XCgn capn vss cap_cmim w=18.2u l=18.2u
+
+* plate and wire loads
+XWp capp vss cparasitic c=60f
+XWn capn vss cparasitic c=60f
+XWo1 outp_ota vss cparasitic c=10f
+XWo2 outn_ota vss cparasitic c=10f
+.ends replica

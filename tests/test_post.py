@@ -1,0 +1,233 @@
+"""Bench figures from files written as ngspice writes them"""
+
+import numpy as np
+import pytest
+
+from narif import post
+from narif.measure import MeasureError
+
+
+def write_table(path, scale, *vectors):
+    columns = []
+    for vector in vectors:
+        vector = np.asarray(vector)
+        if np.iscomplexobj(vector):
+            columns += [scale, vector.real, vector.imag]
+        else:
+            columns += [scale, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def write_pairs(path, pairs):
+    path.write_text("".join(f"{name} {value}\n" for name, value in pairs.items()))
+
+
+@pytest.fixture
+def vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return 1.2
+
+
+# tables
+
+
+def test_read_table_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.read_table(tmp_path / "none.txt", 1)
+
+
+def test_read_table_rejects_wrong_width(tmp_path):
+    write_table(tmp_path / "t.txt", np.arange(3.0), np.ones(3), np.ones(3))
+    with pytest.raises(MeasureError, match="columns"):
+        post.read_table(tmp_path / "t.txt", 1)
+
+
+def test_read_table_rejects_text(tmp_path):
+    (tmp_path / "t.txt").write_text("1 2\nError: singular matrix\n")
+    with pytest.raises(MeasureError):
+        post.read_table(tmp_path / "t.txt", 1)
+
+
+def test_read_pairs_rejects_an_unparsed_line(tmp_path):
+    (tmp_path / "p.txt").write_text("code4 1.2\nsomething went wrong here\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        post.read_pairs(tmp_path / "p.txt")
+
+
+# cal
+
+
+def write_cal(folder, code, corner, done=1.2):
+    levels = {f"code{bit}": 1.2 * (code >> bit & 1) for bit in range(5)}
+    levels["cal_done"] = done
+    write_pairs(folder / "cal_levels.txt", levels)
+    freq = np.logspace(3, 6, 301)
+    s = 1j * freq / corner
+    write_table(folder / "cal_ac.txt", freq, 1 / (s**2 + np.sqrt(2) * s + 1))
+
+
+def test_cal_reads_code_and_corner(tmp_path, vdd):
+    write_cal(tmp_path, 13, 98.5e3)
+    figures = post.cal(tmp_path)
+    assert figures["code"] == 13
+    assert figures["fc_khz"] == pytest.approx(98.5, rel=2e-3)
+
+
+def test_cal_bit_order(tmp_path, vdd):
+    write_cal(tmp_path, 0b00001, 100e3)
+    assert post.cal(tmp_path)["code"] == 1
+    write_cal(tmp_path, 0b10000, 100e3)
+    assert post.cal(tmp_path)["code"] == 16
+
+
+def test_cal_fails_when_the_search_did_not_finish(tmp_path, vdd):
+    write_cal(tmp_path, 13, 100e3, done=0.0)
+    with pytest.raises(MeasureError, match="did not finish"):
+        post.cal(tmp_path)
+
+
+def test_cal_fails_on_a_level_between_rails(tmp_path, vdd):
+    write_cal(tmp_path, 13, 100e3)
+    levels = post.read_pairs(tmp_path / "cal_levels.txt")
+    levels["code2"] = 0.6
+    write_pairs(tmp_path / "cal_levels.txt", levels)
+    with pytest.raises(MeasureError, match="neither"):
+        post.cal(tmp_path)
+
+
+def test_cal_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write_cal(tmp_path, 13, 100e3)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        post.cal(tmp_path)
+
+
+# ota_gain
+
+
+def write_gain(folder, gains_db):
+    freq = np.logspace(-3, 3, 61)
+    for code, gain_db in gains_db.items():
+        gain = 10 ** (gain_db / 20) / (1 + 1j * freq / 0.5)
+        write_table(folder / f"ota_gain_c{code:02d}.txt", freq, gain, 4.44e-6 * (1 + 0 * freq) + 0j)
+
+
+@pytest.mark.parametrize("order", [(62.0, 70.0, 75.0), (75.0, 70.0, 62.0)])
+def test_ota_gain_takes_the_least(tmp_path, order):
+    write_gain(tmp_path, dict(zip(post.CODES, order)))
+    figures = post.ota_gain(tmp_path)
+    assert figures["gain_db"] == pytest.approx(62.0, abs=0.01)
+    assert figures["gm_us"] == pytest.approx(4.44, rel=1e-6)
+
+
+def test_ota_gain_needs_every_code(tmp_path):
+    write_gain(tmp_path, {0: 60.0, 13: 60.0})
+    with pytest.raises(MeasureError, match="missing"):
+        post.ota_gain(tmp_path)
+
+
+# stab
+
+
+def write_loop(folder, loop, code, second_pole):
+    freq = np.logspace(0, 9, 901)
+    s = 2j * np.pi * freq
+    forward = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
+    voltage_b = np.ones_like(freq, dtype=complex)
+    source_impedance = np.full_like(freq, 1e3, dtype=complex)
+    load_impedance = np.full_like(freq, 1e9, dtype=complex)
+    voltage_ratio = forward + source_impedance / load_impedance
+    current_ratio = (forward + 1) * load_impedance / source_impedance
+    stem = folder / f"stab_{loop}_c{code:02d}"
+    write_table(f"{stem}_v.txt", freq, -voltage_ratio * voltage_b, voltage_b)
+    write_table(f"{stem}_i.txt", freq, current_ratio / (1 + current_ratio))
+
+
+@pytest.mark.parametrize("worst_code", [0, 31])
+def test_stab_takes_the_least_margin(tmp_path, worst_code):
+    for loop in post.LOOPS:
+        for code in post.CODES:
+            write_loop(tmp_path, loop, code, 0.5e6 if code == worst_code else 5e6)
+    figures = post.stab(tmp_path)
+    for loop in post.LOOPS:
+        assert figures[f"{loop}_pm_deg"] == pytest.approx(38.7, abs=0.3)
+
+
+def test_stab_rejects_mismatched_sweeps(tmp_path):
+    for loop in post.LOOPS:
+        for code in post.CODES:
+            write_loop(tmp_path, loop, code, 5e6)
+    stem = tmp_path / "stab_cmfb_c13"
+    write_table(f"{stem}_i.txt", np.logspace(0, 8, 901), np.full(901, 0.5 + 0j))
+    with pytest.raises(MeasureError, match="different sweeps"):
+        post.stab(tmp_path)
+
+
+# settling benches
+
+
+def write_step(path, start, tau, final=1e-6):
+    time = np.linspace(0, start + 40e-6, 8001)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    write_table(path, time, value)
+
+
+@pytest.mark.parametrize("slow", ["ramp1", "wake"])
+def test_startup_takes_the_slowest_event(tmp_path, slow):
+    events = {"ramp1": 1e-6, "ramp100": 100e-6, "wake": 150e-6}
+    for name, start in events.items():
+        write_step(tmp_path / f"startup_{name}.txt", start, 2e-6 if name == slow else 0.5e-6)
+    write_pairs(tmp_path / "startup_events.txt", events)
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(2 * np.log(50), rel=5e-3)
+
+
+def test_wake_uses_one_percent(tmp_path):
+    write_step(tmp_path / "wake_hot.txt", 5e-6, 1e-6, final=0.05)
+    write_pairs(tmp_path / "wake_events.txt", {"hot": 5e-6})
+    assert post.wake(tmp_path)["settle_us"] == pytest.approx(np.log(100), rel=5e-3)
+
+
+# thd, noise, supply
+
+
+def test_thd_from_a_record(tmp_path):
+    time = np.linspace(0, 1e-3, 20001)
+    phase = 2 * np.pi * 10e3 * time
+    value = 0.05 * np.sin(phase) + 0.001 * np.sin(3 * phase)
+    write_table(tmp_path / "thd_out.txt", time, value)
+    write_pairs(tmp_path / "thd_settings.txt", {"freq": 10e3, "cycles": 4})
+    assert post.thd(tmp_path)["thd_db"] == pytest.approx(20 * np.log10(0.02), abs=0.05)
+
+
+def test_noise_in_microvolts(tmp_path):
+    freq = np.logspace(1, 6, 51)
+    write_table(tmp_path / "noise_in.txt", freq, np.full_like(freq, 300e-9))
+    assert post.noise(tmp_path)["in_uvrms"] == pytest.approx(300e-3 * np.sqrt(99900), rel=1e-3)
+
+
+def test_supply_average_of_a_pulsed_current(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where((time % 1e-6) < 0.25e-6, 100e-6, 20e-6)
+    write_table(tmp_path / "supply_active.txt", time, current)
+    figures = post.supply(tmp_path)
+    assert figures["active_ua"] == pytest.approx(40.0, rel=2e-3)
+    assert "pd_ua" not in figures
+
+
+# command line
+
+
+def test_main_fails_on_missing_data(tmp_path, capsys):
+    assert post.main(["noise", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_main_rejects_an_unknown_bench(capsys):
+    assert post.main(["nothing"]) == 2
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    freq = np.logspace(1, 6, 51)
+    write_table(tmp_path / "noise_in.txt", freq, np.full_like(freq, 100e-9))
+    assert post.main(["noise", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith("in_uvrms = ")
