@@ -1,6 +1,8 @@
 # Narif build and test
 
-KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_VERILOG := $(KIT_CELLS)/verilog
+KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -19,14 +21,28 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # calibration logic for d_cosim
-rtl: build/rtl/narif_cal.vvp
+rtl: build/rtl/narif_cal.vvp build/logic/narif_cal_gates.spice
 
 build/rtl/sg13g2_lgcp_1.v: scripts/kit_icg.py $(KIT_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p $(@D)
-	python3 scripts/kit_icg.py $(KIT_VERILOG)/sg13g2_stdcell.v > $@
+	python3 scripts/kit_icg.py $(KIT_VERILOG)/sg13g2_stdcell.v > $@.tmp
+	mv $@.tmp $@
 
 build/rtl/narif_cal.vvp: rtl/narif_cal.sv build/rtl/sg13g2_lgcp_1.v
 	iverilog -g2012 -Wall -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v
+
+# the same logic in kit cells, for the power-down bench
+build/logic/narif_cal.json: rtl/narif_cal.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_liberty -lib $(KIT_LIBERTY); \
+	  read_slang rtl/narif_cal.sv; synth -top narif_cal -flatten; \
+	  dfflibmap -liberty $(KIT_LIBERTY); abc -liberty $(KIT_LIBERTY); opt_clean; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; write_json $@"
+
+build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.json
+	python3 scripts/logic_gates.py build/logic/narif_cal.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
+	  narif_cal build/logic/narif_cal_done.ic > $@.tmp
+	mv $@.tmp $@
 
 # calibrate at the typical corner and print the code and corner
 cal: all

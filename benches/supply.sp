@@ -7,7 +7,8 @@ Narif supply current
 
 * input at rest, small-signal unit for the code search
 Vin sd 0 dc 0 ac 1
-Vwake wake 0 {vdd}
+.param awake=1
+Vwake wake 0 {awake * vdd}
 
 .include benches/include/search.spice
 
@@ -18,5 +19,14 @@ save i(Vdd)
 tran 50n 40u 20u
 let idd = -i(Vdd)
 wrdata supply_active.txt idd
+
+* asleep with the clock running and the logic in kit cells, over ten clock periods
+alterparam gates = 1
+alterparam reset_start = 1
+alterparam awake = 0
+reset
+tran 50n 16u 6u
+let idd = -i(Vdd)
+wrdata supply_pd.txt idd
 .endc
 .end

@@ -20,10 +20,12 @@ module narif_cal (
   localparam int unsigned RampCycles = 8;
   localparam int unsigned BitCycles = ResetCycles + RampCycles + 1;
 
-  logic       gated_clk;
-  logic       settling;
-  logic [3:0] cycle;
-  logic [2:0] bit_index;
+  logic gated_clk;
+
+  // keep the register names, which the power-down bench sets by .ic
+  (* keep *) logic       settling;
+  (* keep *) logic [3:0] cycle;
+  (* keep *) logic [2:0] bit_index;
 
   // stop the clock once the code is held
   sg13g2_lgcp_1 clock_gate (

@@ -1,14 +1,17 @@
 * Narif calibration logic in co-simulation
-.param held=0
+.param held=0 gates=0 reset_start=0
 .param held_code0=0 held_code1=0 held_code2=0 held_code3=0 held_code4=0
 .param held_cal_en=0 held_cal_done=1 held_rep_rst=0 held_chop=0 held_strobe=0
 
+.include build/logic/narif_cal_gates.spice
+
 * bench clock and power-on reset
 Vclk clk 0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
-Vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vdd})
+Vrst rst_n 0 pwl(0 {reset_start * vdd} 2.2u {reset_start * vdd} 2.205u {vdd})
 
 * Once the code is held, every output stays at its last level and bias_en follows wake. Icarus can
 * run only once in a process, so the held state replaces the co-simulation instead of restarting it.
+* The held state can also be the synthesised logic in kit cells, its flops set by .ic.
 .if (held == 0)
 Ain [clk rst_n wake cmp] [clk_d rst_n_d wake_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
@@ -28,6 +31,10 @@ Aout_rep_rst [rep_rst_d] [rep_rst] logic_out
 Aout_chop [chop_d] [chop] logic_out
 Aout_strobe [strobe_d] [strobe] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
+.elseif (gates == 1)
+Xlogic clk rst_n wake cmp code0 code1 code2 code3 code4 cal_en cal_done bias_en rep_rst chop strobe
++ vdd 0 narif_cal_gates
+.include build/logic/narif_cal_done.ic
 .else
 Vheld_code0 code0 0 {held_code0 * vdd}
 Vheld_code1 code1 0 {held_code1 * vdd}

@@ -1,0 +1,304 @@
+"""Transconductor and biquad capacitor sizes"""
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+INOM = 0.80e-6
+CODES = (0, 13, 31)
+GM_TARGET = 4.44e-6
+X_TARGET = 0.92
+TAIL_RATIO = 10 / 12.5
+TOP_RATIO = 0.75
+VDSAT_MAX = 0.12
+
+RPPD_WIDTH = 0.5
+
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+C1 = 10e-12
+C2 = 20e-12
+GROUNDED_2 = 1.0e-12
+GROUNDED_1 = 3 * GROUNDED_2
+ADC_LOAD = 0.25e-12
+WIRE_PER_NODE = 30e-15
+GATE_LOAD = 35e-15
+
+
+def dac_current(code):
+    return INOM * (0.5 + code / 31)
+
+
+def run_spice(body, folder):
+    """Run one ngspice deck on the kit's typical models and return its printed values by name."""
+    deck = folder / "deck.sp"
+    deck.write_text(
+        "sizing\n"
+        ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+        + body
+        + "\n.end\n"
+    )
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True
+    )
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line and not line.startswith("Doing"):
+            name, value = line.split(" = ", 1)
+            try:
+                values[name.strip()] = float(value.split()[0])
+            except ValueError:
+                pass
+    if not values:
+        sys.exit(f"ngspice gave no values:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return values
+
+
+def device_point(folder, kind, width, length, fingers, current, vds, vsb=0.0):
+    """gm, gds and Vgs of one device at a drain current and |Vds|, from a gate sweep."""
+    name = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    probe = f"n.xm.n{name}"
+    if kind == "n":
+        net = f"vs s 0 {vsb}\nvd d s {vds}\nvg g s 0\nxm d g s 0 {name} w={width}u l={length}u ng={fingers}\n"
+        sweep = "dc vg 0 0.9 1m"
+    else:
+        net = (
+            f"vs s 0 {1.2 - vsb}\nvd d s {-vds}\nvg g s 0\nvb b 0 1.2\n"
+            f"xm d g s {'b' if vsb else 's'} {name} w={width}u l={length}u ng={fingers}\n"
+        )
+        sweep = "dc vg 0 -0.9 -1m"
+    body = (
+        f"{net}.control\nsave @{probe}[ids] @{probe}[gm] @{probe}[gds]\n{sweep}\n"
+        f"let id = abs(@{probe}[ids])\nlet gm = @{probe}[gm]\nlet gds = @{probe}[gds]\n"
+        "wrdata sweep.txt id gm gds\n.endc"
+    )
+    deck = folder / "deck.sp"
+    deck.write_text(
+        "sizing\n.lib cornerMOSlv.lib mos_tt\n" + body + "\n.end\n"
+    )
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True)
+    data = np.loadtxt(folder / "sweep.txt", ndmin=2)
+    (folder / "sweep.txt").unlink()
+    gate, drain_current = np.abs(data[:, 0]), data[:, 1]
+    order = np.argsort(drain_current)
+    log_current = np.log(drain_current[order])
+    point = {"vgs": float(np.interp(np.log(current), log_current, gate[order]))}
+    for key, column in (("gm", 3), ("gds", 5)):
+        point[key] = float(np.interp(np.log(current), log_current, np.abs(data[order, column])))
+    return point
+
+
+def rppd_per_um(folder):
+    """Resistance of a 0.5u rppd per micron of length, from the kit's model."""
+    values = run_spice(
+        f"vr a 0 1\nxr a 0 0 rppd w={RPPD_WIDTH}u l=200u\n.control\nop\nlet r = -1 / i(vr)\nprint r\n.endc",
+        folder,
+    )
+    return values["r"] / 200
+
+
+def mim(width, length):
+    return MIM_AREA * width * length + 2 * MIM_EDGE * (width + length)
+
+
+def square_side(capacitance):
+    side = brentq(lambda s: mim(s, s) - capacitance, 1.0, 500.0)
+    return np.round(side * 20) / 20
+
+
+def input_pair(folder):
+    print("Input pair (PMOS, L = 2u, 8 fingers, body on source, Vsd 0.5 V)")
+    current = TAIL_RATIO * dac_current(13)
+    gm_needed = 2 * (1 + X_TARGET) * GM_TARGET
+    print(f"  code 13 carries {current * 1e6:.3f} uA; gm needed {gm_needed * 1e6:.2f} uS")
+    widths = np.arange(36, 60, 4)
+    gms = []
+    for width in widths:
+        point = device_point(folder, "p", width, 2, 8, current, 0.5)
+        gms.append(point["gm"])
+        print(f"  W = {width:4.1f}u  gm = {point['gm'] * 1e6:6.2f} uS  Vsg = {abs(point['vgs']):.3f} V")
+    width = float(np.interp(gm_needed, gms, widths))
+    width = 4 * np.round(width / 4)
+    gm = float(np.interp(width, widths, gms))
+    resistance = 2 * X_TARGET / gm
+    per_um = rppd_per_um(folder)
+    length = np.round(resistance / per_um)
+    print(f"  take W = {width:.0f}u: gm = {gm * 1e6:.2f} uS")
+    print(f"  R = 2 x / gm = {resistance / 1e3:.1f} kOhm; rppd is {per_um:.1f} Ohm/um, so w = {RPPD_WIDTH}u l = {length:.0f}u")
+    print(f"  Gm = gm / (2 (1 + x)) = {gm / (2 * (1 + X_TARGET)) * 1e6:.3f} uS per side")
+    print(f"  tails 6u/12.5u carry {TAIL_RATIO:.2f} of the 6u/10u bias diode's current")
+
+    # trim range, weak inversion keeps x proportional to the current
+    for code in (0, 31):
+        point = device_point(folder, "p", width, 2, 8, TAIL_RATIO * dac_current(code), 0.5)
+        x = point["gm"] * resistance / 2
+        ratio = (x / (1 + x)) / (X_TARGET / (1 + X_TARGET))
+        print(f"  code {code:2d}: gm = {point['gm'] * 1e6:5.2f} uS, x = {x:.2f}, Gm {ratio:.3f} of code 13")
+    return width, resistance
+
+
+def low_vdsat_fingers(folder, kind, finger_width, length, current, label):
+    """Fewest equal fingers that keep 2 Id/gm under VDSAT_MAX."""
+    for fingers in range(1, 13):
+        point = device_point(folder, kind, finger_width * fingers, length, fingers, current, 0.2)
+        vdsat = 2 * current / point["gm"]
+        if vdsat <= VDSAT_MAX:
+            print(
+                f"  {label}: {fingers} x {finger_width}u/{length}u, 2 Id/gm = {vdsat:.3f} V "
+                f"at {current * 1e6:.2f} uA, gm = {point['gm'] * 1e6:.1f} uS"
+            )
+            return fingers
+    sys.exit(f"{label}: no finger count reaches {VDSAT_MAX} V")
+
+
+def sinks_and_sources(folder):
+    print("Sinks and top sources at code 31, 0.2 V across")
+    current = dac_current(31)
+    peak = TAIL_RATIO * current * 0.05 * GM_TARGET / (TAIL_RATIO * dac_current(13))
+    print(f"  peak signal current for 50 mV: {peak / current:.2f} I; top sources at {TOP_RATIO} I keep the cascodes on")
+    sink_current = (TAIL_RATIO + TOP_RATIO) * current
+    sink = low_vdsat_fingers(folder, "n", 3, 10, sink_current, f"sink, all of {TAIL_RATIO + TOP_RATIO:.2f} I")
+    top = low_vdsat_fingers(folder, "p", 6, 5, TOP_RATIO * current, f"top source, {TOP_RATIO} I")
+    fixed = int(np.round(4 * (TAIL_RATIO + TOP_RATIO - 0.5)))
+    print(f"  fixed sink: {fixed} units on vbn (I/4 each), the CMFB sink 0.5 I on cmc")
+    print(f"  top sources: {top} units on vbtop (I/4 each)")
+    return sink, top
+
+
+def references(folder):
+    print("Booster references (self-cascodes on I/4)")
+    for code in CODES:
+        quarter = dac_current(code) / 4
+        body = (
+            f"vdd vdd 0 1.2\n"
+            f"in vdd g {quarter}\nxt g g r 0 sg13_lv_nmos w=4u l=1u\nxb r g 0 0 sg13_lv_nmos w=0.5u l=20u\n"
+            f"ip h 0 {quarter}\nxpt h h q vdd sg13_lv_pmos w=8u l=1u\nxpb q h vdd vdd sg13_lv_pmos w=1u l=10u\n"
+            ".control\nop\nprint v(r) 1.2-v(q) v(g)\n.endc"
+        )
+        values = run_spice(body, folder)
+        vrefn, vrefp, gate = list(values.values())[:3]
+        print(
+            f"  code {code:2d}: vrefn = {vrefn:.3f} V above vss, vrefp = {vrefp:.3f} V below vdd, "
+            f"gate {gate:.3f} V"
+        )
+
+
+def boosters(folder):
+    print("Booster compensation")
+    current = dac_current(13) / 16
+    point = device_point(folder, "p", 2, 2, 1, current, 0.2, vsb=0.5)
+    crossover = 1.5e6
+    total = point["gm"] / (2 * np.pi * crossover)
+    side = square_side(total - GATE_LOAD)
+    print(
+        f"  input gm {point['gm'] * 1e6:.2f} uS at {current * 1e9:.0f} nA; {crossover / 1e6:.1f} MHz "
+        f"needs {total * 1e15:.0f} fF, less {GATE_LOAD * 1e15:.0f} fF of gate and drains: "
+        f"cap_cmim w = l = {side:.1f}u"
+    )
+
+
+def pin_capacitance(folder):
+    print("Pin capacitance of cells/ota.spice at code 13, 100 kHz")
+    shutil.copy(ROOT / "cells" / "ota.spice", folder / "ota.spice")
+    body = f""".include ota.spice
+vdd vdd 0 1.2
+ib vbp 0 {dac_current(13)}
+xdiode vbp vbp vdd vdd sg13_lv_pmos w=6u l=10u
+vcm vcm 0 0.4
+vip ip vcm dc 0 ac 0.5
+vin in vcm dc 0 ac -0.5
+xin ip in op on vcm c1 c1 vbp n1 n1 p1 p1 vdd 0 ota
+vop op vcm 0
+von on vcm 0
+vip2 ip2 vcm 0
+vin2 in2 vcm 0
+xout ip2 in2 op2 on2 vcm c2 c2 vbp n2 n2 p2 p2 vdd 0 ota
+vop2 op2 vcm dc 0 ac 0.5
+von2 on2 vcm dc 0 ac -0.5
+.control
+op
+let supply = -i(vdd)
+print supply
+ac lin 1 100k 100k
+let c_in = -imag(i(vip)) / (2 * pi * 100k * 0.5)
+let c_out = -imag(i(vop2)) / (2 * pi * 100k * 0.5)
+let gm = real(i(vop))
+print c_in c_out gm
+.endc"""
+    values = list(run_spice(body, folder).values())
+    supply, c_in, c_out, gm = values[0], values[1], values[2], abs(values[3])
+    ota_current = (supply - dac_current(13)) / 2
+    print(f"  input {c_in * 1e15:.0f} fF and output {c_out * 1e15:.0f} fF per side (differential drive)")
+    print(f"  Gm {gm * 1e6:.3f} uS per side, supply {ota_current * 1e6:.2f} uA per ota")
+    return c_in, c_out, ota_current
+
+
+def biquad_capacitors(c_in, c_out):
+    print("Biquad capacitors per side (C = 2 Cf + Cgnd + Cpar)")
+
+    # node 1 holds the outputs of Gin, Gq and Gfb and the inputs of Gq and G2
+    parasitic_1 = 3 * c_out + 2 * c_in + WIRE_PER_NODE
+    floating_1 = (C1 - GROUNDED_1 - parasitic_1) / 2
+
+    # node 2 holds the output of G2, the input of Gfb and the ADC driver
+    parasitic_2 = c_out + c_in + WIRE_PER_NODE + ADC_LOAD
+    floating_2 = (C2 - GROUNDED_2 - parasitic_2) / 2
+    for node, total, grounded, parasitic, floating in (
+        (1, C1, GROUNDED_1, parasitic_1, floating_1),
+        (2, C2, GROUNDED_2, parasitic_2, floating_2),
+    ):
+        half = floating / 2
+        print(
+            f"  node {node}: {total * 1e12:.1f} pF = 2 x {floating * 1e12:.3f} + {grounded * 1e12:.2f} "
+            f"+ {parasitic * 1e12:.3f} pF"
+        )
+        print(f"    floating halves {half * 1e12:.3f} pF, cap_cmim w = l = {square_side(half):.2f}u")
+        print(f"    grounded {grounded * 1e12:.2f} pF, cap_cmim w = l = {square_side(grounded):.2f}u")
+
+
+def current_budget(ota_current):
+    print("Current per ota in units of I")
+    branches = {
+        "tails": 2 * TAIL_RATIO,
+        "top sources": 2 * TOP_RATIO,
+        "reference branches": 4 * 0.25,
+        "CMFB tails": 2 * 0.25,
+        "NMOS-cascode boosters": 2 * 0.125,
+        "PMOS-cascode boosters": 2 * 0.25,
+    }
+    for name, share in branches.items():
+        print(f"  {name:22s} {share:.3f} I")
+    total = sum(branches.values())
+    print(f"  total {total:.2f} I: {total * dac_current(31) * 1e6:.2f} uA at code 31")
+    print(f"  simulated at code 13: {ota_current / dac_current(13):.2f} I (the narrow I/4 and I/8 devices run 10% high)")
+
+
+def main():
+    print("Transconductor sizing on the kit's typical models, 27 C, 1.2 V")
+    for code in CODES:
+        print(f"  code {code:2d}: I = {dac_current(code) * 1e6:.3f} uA")
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+        input_pair(folder)
+        sinks_and_sources(folder)
+        references(folder)
+        boosters(folder)
+        c_in, c_out, ota_current = pin_capacitance(folder)
+        biquad_capacitors(c_in, c_out)
+        current_budget(ota_current)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading alone, against the specification and its
+limits. Each finding below carries its failing case, its severity, the fix that the design took and
+the bench or record that covers it. A second reading of the plan added R2-1 and R2-2. Figures
+quoted here come from the schematic and name the run that made them; the README lists the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The comparator saw one side of a differential ramp. One side reaches only half the ramp, so
+       no bit is cleared and the code ends at 31 at every corner.
+     - blocker
+     - The preload sets Crep to -(cal_th - vcm) and the StrongARM compares capp with capn, so the
+       decision is differential and the replica's common mode cancels.
+     - ``cal`` at every corner and over mismatch (rows fc, fc_mismatch), which prints the code.
+   * - DR-2
+     - A floating capacitor between the outputs counted once, which put the corner at 50 kHz.
+     - blocker
+     - Gm is the current into each output per volt of differential input and C is per side, with a
+       floating capacitor counting twice. R2-2 completes the same correction.
+     - ``cal`` (fc) and ``ota_gain``, which prints Gm per side beside the gain.
+   * - DR-3
+     - A 40 mV ramp input compressed the degenerated pair's Gm by 2 to 2.3%, so the trimmed filter
+       landed high.
+     - major
+     - cal_in - vcm is 20 mV over 8 clocks, which keeps the compression between 0.2 and 0.7%. The
+       typical mean is taken out of cal_th.
+     - ``cal`` at slow_cold and fast_hot. The model's trim-search record is not built yet and is
+       listed as pending.
+   * - DR-4
+     - At the mid-ramp chop, capacitance on the ota side of the crossbar is reversed across the
+       ramp and loses C_ota/Crep of it.
+     - major
+     - All of Crep's MIM sits on the capacitor side of the output chopper and the ota side is kept
+       small. The measured mean loss is taken out of cal_th.
+     - ``cal`` over mismatch (fc_mismatch) and the replica switch record in ``doc/notes``.
+   * - DR-5
+     - The fc error budget summed to 5.15% and left out Q, which moves with Gfb G2/Gq.
+     - major
+     - Systematic terms add and random terms add in quadrature, 4.5% in all, with a rounding offset
+       of 1.5% and tails of at least 60 um2.
+     - ``cal`` at every corner and fc_mismatch with 10 samples.
+   * - DR-6
+     - Three CMFB loops in parallel on node 1 triple the loop gain, and a one-ota bench cannot see
+       it.
+     - major
+     - The otas of one node share one control net, node 1 has three times node 2's grounded MIM,
+       and the loop is measured on node 1 with all three loops broken at once.
+     - ``stab`` (row cmfb_pm) on the biquad.
+   * - DR-7
+     - The bench clock kept running after calibration, and about 20 flops at 1.32 V draw 0.6 to
+       0.7 uA.
+     - major
+     - The logic gates its clock with the kit's clock-gate cell once done, and bias_en follows wake
+       through a gate.
+     - ``supply`` at fast_hot (row idd_pd), with the clock running and the logic in kit cells.
+   * - DR-8
+     - The trim was not centred, so slow_cold pinned at code 31 with nothing spare.
+     - major
+     - The ota is sized so that the typical corner lands near code 13, which leaves slow_cold near
+       27 and fast_hot near 4.
+     - ``cal`` prints the code at every corner.
+   * - DR-9
+     - With every filter bench calibrating in transient, CI needed about 120 CPU-minutes.
+     - major
+     - Only ``cal`` and ``wake`` calibrate in transient. ``thd``, ``noise`` and ``supply`` find
+       their code by a search on ``.ac`` in the same run, and the logic appears as kit cells only
+       in the short asleep part of ``supply``.
+     - The CPU time of each bench, recorded with the first circuit.
+   * - R2-1
+     - The wake bench woke from a short sleep with the filter capacitors still at their final
+       voltage, so it measured little more than the bias recovery. After a long sleep, leakage
+       leaves both nodes at an arbitrary common mode with the signal lost.
+     - major
+     - ``wake`` also starts asleep from the DC operating point, with the held code and the 50 mV
+       input applied, and reports the slower of its two runs.
+     - ``wake`` (row wake) at every corner.
+   * - R2-2
+     - The filter equations lost a factor of two. Each output receives Gm vin and the other -Gm
+       vin, so the differential node obeys C dv/dt = 2 Gm vin, and the planned values give 199 kHz
+       and a search that ends at code 0.
+     - blocker
+     - Gm stays at 4.44 uS per side for the noise budget, and C1, C2 and Crep double to 10, 20 and
+       10 pF per side, which keeps the 1:7.2 reference ratio.
+     - ``cal`` (fc) and ``ota_gain`` (gm_us).

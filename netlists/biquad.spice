@@ -1,0 +1,33 @@
+* Narif biquad
+.subckt biquad inp inn outp outn vcm vbp cm1o cm1c cm2o cm2c vdd vss
+
+* node 1: input, damping and feedback transconductors
+* Gq and Gfb take their inputs crossed, so they subtract.
+Xgin inp inn n1p n1n vcm cm1o cm1c vbp nb_in nb_in pb_in pb_in vdd vss ota
+Xgq n1n n1p n1p n1n vcm cm1o cm1c vbp nb_q nb_q pb_q pb_q vdd vss ota
+Xgfb outn outp n1p n1n vcm cm1o cm1c vbp nb_fb nb_fb pb_fb pb_fb vdd vss ota
+
+* node 2: output integrator
+Xg2 n1p n1n outp outn vcm cm2o cm2c vbp nb_2 nb_2 pb_2 pb_2 vdd vss ota
+
+* node 1 capacitors, C1 = 10 pF per side
+* The floating capacitor is split in two halves with plates swapped, so each side sees the same
+* plate parasitic.
+XC1a n1p n1n cap_cmim w=32.8u l=32.8u
+XC1b n1n n1p cap_cmim w=32.8u l=32.8u
+* three common-mode loops close on node 1, so it gets three times node 2's grounded capacitor
+XC1p n1p vss cap_cmim w=44.65u l=44.65u
+XC1n n1n vss cap_cmim w=44.65u l=44.65u
+
+* node 2 capacitors, C2 = 20 pF per side with the ADC driver's 0.25 pF
+XC2a outp outn cap_cmim w=55.45u l=55.45u
+XC2b outn outp cap_cmim w=55.45u l=55.45u
+XC2p outp vss cap_cmim w=25.75u l=25.75u
+XC2n outn vss cap_cmim w=25.75u l=25.75u
+
+* wire loads
+XW1p n1p vss cparasitic c=30f
+XW1n n1n vss cparasitic c=30f
+XW2p outp vss cparasitic c=30f
+XW2n outn vss cparasitic c=30f
+.ends biquad
