@@ -48,4 +48,3 @@ Vheld_rep_rst rep_rst 0 {held_rep_rst * vdd}
 Vheld_chop chop 0 {held_chop * vdd}
 Vheld_strobe strobe 0 {held_strobe * vdd}
 .endif
-Rdone cal_done 0 1meg
