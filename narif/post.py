@@ -118,21 +118,26 @@ def stab(folder):
     return figures
 
 
-def worst_settling(folder, events_file, prefix, tolerance, vector_count=1):
+def settling_by_event(folder, events_file, prefix, tolerance):
+    """Settling time in us after each event that the bench lists."""
     events = read_pairs(folder / events_file)
-    times = []
+    times = {}
     for name, start in events.items():
-        time, (value, *_) = read_table(folder / f"{prefix}_{name}.txt", vector_count)
-        times.append(measure.settling_time(time, value, start, tolerance))
-    return max(times) * 1e6
+        time, (value,) = read_table(folder / f"{prefix}_{name}.txt", 1)
+        times[name] = measure.settling_time(time, value, start, tolerance) * 1e6
+    return times
 
 
 def startup(folder):
-    return {"settle_us": worst_settling(folder, "startup_events.txt", "startup", 0.02)}
+    times = settling_by_event(folder, "startup_events.txt", "startup", 0.02)
+    return {"settle_us": max(times.values())}
 
 
 def wake(folder):
-    return {"settle_us": worst_settling(folder, "wake_events.txt", "wake", 0.01)}
+    times = settling_by_event(folder, "wake_events.txt", "wake", 0.01)
+    figures = {"settle_us": max(times.values())}
+    figures.update({f"settle_{name}_us": value for name, value in times.items()})
+    return figures
 
 
 def thd(folder):

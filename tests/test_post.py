@@ -187,6 +187,17 @@ def test_wake_uses_one_percent(tmp_path):
     assert post.wake(tmp_path)["settle_us"] == pytest.approx(np.log(100), rel=5e-3)
 
 
+@pytest.mark.parametrize("slow", ["calibrated", "asleep"])
+def test_wake_reports_each_run_and_the_slower(tmp_path, slow):
+    events = {"calibrated": 80e-6, "asleep": 5e-6}
+    for name, start in events.items():
+        write_step(tmp_path / f"wake_{name}.txt", start, 3e-6 if name == slow else 1e-6, final=0.05)
+    write_pairs(tmp_path / "wake_events.txt", events)
+    figures = post.wake(tmp_path)
+    assert figures["settle_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
+    assert figures[f"settle_{slow}_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
+
+
 # thd, noise, supply
 
 

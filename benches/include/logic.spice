@@ -48,3 +48,10 @@ Vheld_rep_rst rep_rst 0 {held_rep_rst * vdd}
 Vheld_chop chop 0 {held_chop * vdd}
 Vheld_strobe strobe 0 {held_strobe * vdd}
 .endif
+
+* The comparator's SR latch holds its last decision, which a DC solution cannot know. It finds
+* the latch half way, where it draws about 20 uA, and a noiseless transient keeps it there, so
+* the held states start it from out low.
+.if (held == 1)
+.ic v(xnarif.decision)=0 v(xnarif.xcmp.qb)=1.2
+.endif
