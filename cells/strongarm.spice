@@ -24,10 +24,12 @@ xlat_np xn xp vss vss sg13_lv_nmos w=4u l=1u
 xlat_nn xp xn vss vss sg13_lv_nmos w=4u l=1u
 
 * Reset switches
-* pp and pn get no reset switch. They discharge through the latch PMOS to xp and xn, and a
-* grounded switch there would clamp them unevenly when the tail edge pulls them low.
+* pp and pn get no grounded reset switch, which would clamp them unevenly when the tail edge
+* pulls them low. They only discharge through the latch PMOS, so the last decision leaves them
+* apart (76 mV at typ after 11 us) and pulls the next one. A switch between them evens them out.
 xrst_xp xp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrst_xn xn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeq_pp pp clkb pn vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Latch node buffers
 * Both inverters sit high while clk is low whatever out holds, so xp and xn see equal loads and
