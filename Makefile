@@ -46,7 +46,7 @@ build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.
 
 # calibrate at the typical corner and print the code and corner
 cal: all
-	signoff sim signoff/narif.toml cal --corner typ --out build/cal -j 1
+	signoff sim signoff/narif.toml cal --corner typ --samples 0 --out build/cal -j 1
 
 # measurement tests, then every configuration, then what stays open
 test: all

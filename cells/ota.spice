@@ -115,6 +115,65 @@ xcmrefb cmo vcm cmtailb cmtailb sg13_lv_pmos w=4u l=2u
 * half of each controlled sink, so the loop gain stays low enough for its second pole
 xcmdiode cmo cmo vss vss sg13_lv_nmos w=3u l=5u
 
+* Sleep detector
+* xdetect copies about I/4 from vbp only while the bias ramps. Once detect is high it sits in
+* triode and passes nothing but the leakage of xdetect_pull.
+xdetect detect vbp vdd vdd sg13_lv_pmos w=0.3u l=2u
+* Held off, so it pulls detect down by leakage alone and draws no bias current. 1u/1u leaks about
+* 10 pA at slow_cold, over ten times the gate current of xasleep_p and the leakage of xdetect.
+xdetect_pull detect vss vss vss sg13_lv_nmos w=1u l=1u
+xasleep_n asleep detect vss vss sg13_lv_nmos w=0.15u l=0.13u
+xasleep_p asleep detect vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xawake_n awake asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+* l=0.3u leaks three times less than the minimum while asleep is high
+xawake_p awake asleep vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+
+* Sleep pins to vss
+* Minimum size, since they only hold leakage. With vbp at vdd, a node between off devices is set by
+* femtoamps at slow_cold and stops the operating point of the whole chip, so each is held at a rail.
+xpin_vbn vbn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_vrefn_gate vrefn_gate asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_vrefn vrefn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_cmo cmo asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_nbo nbo asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_ncg_n ncg_n asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_tailp tailp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_tailn tailn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_foldp foldp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_foldn foldn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_cmtaila cmtaila asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_cmtailb cmtailb asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_nbtailp nbtailp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_nbtailn nbtailn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_nbmirp nbmirp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_nbmirn nbmirn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_pbfoldp pbfoldp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_pbfoldn pbfoldn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The output pins return to awake instead of vss. Awake, their gate then sits 0.4 V below their
+* source, and their leakage no longer lowers the gain (0.3 dB at fast_hot with a pin to vss).
+xpin_outp outp asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_outn outn asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
+
+* Sleep pins to vdd
+* l=0.3u leaks three times less into the nodes they hold while the cell runs. vbtop and mb3 are
+* left on the vbtop diode, about 0.1 V below vdd. Pinned at vdd, vbtop takes 0.4 us longer to reach
+* its level through I/4 at wake.
+xpin_vrefp_gate vrefp_gate awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_vrefp vrefp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_mb4 mb4 awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbo pbo awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pcg_n pcg_n awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_topp topp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_topn topn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbtailp pbtailp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbtailn pbtailn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbtailmp pbtailmp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbtailmn pbtailmn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbloadp pbloadp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbloadn pbloadn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbloadrp pbloadrp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_pbloadrn pbloadrn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+
 * Wire loads
 xwoutp outp vss cparasitic c=10f
 xwoutn outn vss cparasitic c=10f
@@ -128,5 +187,8 @@ xwcmo cmo vss cparasitic c=5f
 xwvbp vbp vss cparasitic c=10f
 xwvbn vbn vss cparasitic c=5f
 xwvbtop vbtop vss cparasitic c=5f
+xwdetect detect vss cparasitic c=2f
+xwasleep asleep vss cparasitic c=10f
+xwawake awake vss cparasitic c=10f
 
 .ends ota

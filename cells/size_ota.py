@@ -23,6 +23,12 @@ VDSAT_MAX = 0.12
 
 RPPD_WIDTH = 0.5
 
+CORNERS = {
+    "typ": ("mos_tt", "res_typ", "cap_typ", 27, 1.2),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", 0, 1.14),
+    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", 70, 1.32),
+}
+
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
 C1 = 10e-12
@@ -38,12 +44,14 @@ def dac_current(code):
     return INOM * (0.5 + code / 31)
 
 
-def run_spice(body, folder):
-    """Run one ngspice deck on the kit's typical models and return its printed values by name."""
+def run_spice(body, folder, corner="typ"):
+    """Run one ngspice deck at a corner (typical unless named) and return its printed values by name."""
+    process, resistor, capacitor, temperature, supply = CORNERS[corner]
     deck = folder / "deck.sp"
     deck.write_text(
         "sizing\n"
-        ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+        f".lib cornerMOSlv.lib {process}\n.lib cornerRES.lib {resistor}\n.lib cornerCAP.lib {capacitor}\n"
+        f".temp {temperature}\n.param vdd={supply}\n"
         + body
         + "\n.end\n"
     )
@@ -284,6 +292,74 @@ def current_budget(ota_current):
     print(f"  simulated at code 13: {ota_current / dac_current(13):.2f} I (the narrow I/4 and I/8 devices run 10% high)")
 
 
+def leakages(folder, corner, devices):
+    """Drain current of each (kind, width, length, gate, drain) device with its source and body on its
+    rail. An NMOS listed with kind "n_vdd" has its source on vdd instead."""
+    body = "vdd vdd 0 {vdd}\n"
+    for k, (kind, width, length, gate, drain) in enumerate(devices):
+        if kind.startswith("n"):
+            source = "vdd" if kind == "n_vdd" else "0"
+            body += (
+                f"vd{k} d{k} 0 {drain}\nvg{k} g{k} 0 {gate}\n"
+                f"xm{k} d{k} g{k} {source} 0 sg13_lv_nmos w={width}u l={length}u\n"
+            )
+        else:
+            body += (
+                f"vd{k} vdd d{k} {drain}\nvg{k} vdd g{k} {gate}\n"
+                f"xm{k} d{k} g{k} vdd vdd sg13_lv_pmos w={width}u l={length}u\n"
+            )
+    prints = " ".join(f"abs(i(vd{k}))" for k in range(len(devices)))
+    values = list(run_spice(body + f".control\nop\nprint {prints}\n.endc", folder, corner).values())
+    return values[: len(devices)]
+
+
+def gate_current(folder, corner, width, length):
+    """Gate current of a PMOS held on with its gate at vss and the rest at vdd."""
+    body = (
+        "vdd vdd 0 {vdd}\nvg g 0 0\n"
+        f"xm vdd g vdd vdd sg13_lv_pmos w={width}u l={length}u\n"
+        ".control\nop\nlet ig = abs(i(vg))\nprint ig\n.endc"
+    )
+    return run_spice(body, folder, corner)["ig"]
+
+
+def sleep_devices(folder):
+    print("Sleep detector and pins")
+    leg = (0.3 / 2) / (6 / 10)
+    print(f"  xdetect 0.3u/2u against the 6u/10u diode carries {leg:.2f} I while vbp ramps")
+
+    # weigh the pull-down against what charges detect asleep
+    for corner in ("slow_cold", "fast_hot"):
+        supply = CORNERS[corner][4]
+        pull, detect = leakages(folder, corner, [("n", 1, 1, 0, supply), ("p", 0.3, 2, 0, supply)])
+        gate = gate_current(folder, corner, 0.15, 0.13)
+        print(
+            f"  {corner}: xdetect_pull 1u/1u leaks {pull * 1e12:.2f} pA against {detect * 1e12:.3f} pA of "
+            f"xdetect and {gate * 1e12:.2f} pA of gate current, {pull / (detect + gate):.0f} times"
+        )
+    carried = dac_current(0) * leg
+    print(
+        f"  awake at code 0 xdetect can carry {carried * 1e9:.0f} nA, "
+        f"{carried / pull:.0f} times xdetect_pull at fast_hot"
+    )
+
+    # compare output pins to vss and returned to awake, at 0.4 V and 0.5 V
+    supply = CORNERS["fast_hot"][4]
+    low, high = leakages(folder, "fast_hot", [("n", 0.15, 0.13, 0, 0.4), ("n", 0.15, 0.13, 0, 0.5)])
+    print(
+        f"  fast_hot: an output pin to vss leaks {low * 1e9:.3f} nA at 0.4 V and conducts "
+        f"{(high - low) / 0.1 * 1e9:.2f} nS"
+    )
+    low, high = leakages(folder, "fast_hot", [("n_vdd", 0.15, 0.13, 0, 0.4), ("n_vdd", 0.15, 0.13, 0, 0.5)])
+    print(
+        f"  fast_hot: returned to awake at {supply} V it leaks {low * 1e12:.3f} pA and conducts "
+        f"{(high - low) / 0.1 * 1e12:.3f} pS"
+    )
+    # compare PMOS pin lengths
+    short, long = leakages(folder, "fast_hot", [("p", 0.15, 0.13, 0, supply), ("p", 0.15, 0.3, 0, supply)])
+    print(f"  fast_hot: a PMOS pin leaks {short * 1e9:.3f} nA at l=0.13u and {long * 1e9:.3f} nA at l=0.3u")
+
+
 def main():
     print("Transconductor sizing on the kit's typical models, 27 C, 1.2 V")
     for code in CODES:
@@ -298,6 +374,7 @@ def main():
         c_in, c_out, ota_current = pin_capacitance(folder)
         biquad_capacitors(c_in, c_out)
         current_budget(ota_current)
+        sleep_devices(folder)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,9 @@ The `ota` cell is a PMOS-input folded cascode. Each input device has its own tai
 resistor between the two sources degenerates the pair. The NMOS and PMOS cascodes of each side are
 regulated by their own boost amplifier, and a differential-difference pair holds the output common
 mode at `vcm`. Every current is a copy of the bias diode's current I on `vbp`, so with `vbp` at
-`vdd` the cell draws only leakage. `cells/size_ota.py` derives the sizes from the kit's typical
-models and prints the numbers behind them.
+`vdd` the cell draws only leakage, and a detector on `vbp` then holds its internal nodes at the
+rails. `cells/size_ota.py` derives the sizes from the kit's typical models and prints the numbers
+behind them.
 
 ## Signal path
 
@@ -32,6 +33,49 @@ output puts the loop crossover near 1.5 MHz, below the fold-node and mirror pole
 boosters drive `nbo` and `pbo`, and the biquad joins them to `ncg` and `pcg`. The outn-side loops
 are closed inside the cell.
 
+## Power-down
+
+With `vbp` at `vdd` every current source of the cell is off, and a node between off devices is set
+by nothing but leakage, a few femtoamperes at slow_cold. ngspice then finds no operating point for
+the asleep chip (see the note Operating point of a powered-down transconductor). The cell therefore holds each internal node at a
+rail until bias current flows again.
+
+`xdetect` (0.3u/2u on `vbp`) copies about I/4 while the bias ramps. `xdetect_pull`, an NMOS held
+off, pulls `detect` down by its leakage alone (10 pA at slow_cold, 7 nA at fast_hot), which is 38
+times the leakage and gate current that reach `detect` at slow_cold. Two inverters turn `detect`
+into `asleep` and `awake`. Awake, `xdetect` sits in triode with `detect` at `vdd` and passes only
+that leakage, so the detector draws no bias current in either state.
+
+| rail | nodes | switch |
+|---|---|---|
+| `vss` | `vbn`, `vrefn_gate`, `vrefn`, `cmo`, `nbo`, `ncg_n`, `tailp`, `tailn`, `foldp`, `foldn`, `cmtaila`, `cmtailb`, `nbtailp`, `nbtailn`, `nbmirp`, `nbmirn`, `pbfoldp`, `pbfoldn` | NMOS 0.15u/0.13u, gate on `asleep` |
+| `vss` through `awake` | `outp`, `outn` | NMOS 0.15u/0.13u, gate on `asleep`, source on `awake` |
+| `vdd` | `vrefp_gate`, `vrefp`, `mb4`, `pbo`, `pcg_n`, `topp`, `topn`, `pbtailp`, `pbtailn`, `pbtailmp`, `pbtailmn`, `pbloadp`, `pbloadn`, `pbloadrp`, `pbloadrn` | PMOS 0.15u/0.3u, gate on `awake` |
+
+Both cascodes are off and the outputs sit at `vss`, so no switch closes a path between the rails.
+The PMOS-booster loads, tails and references all sit at `vdd`, so its input devices have no voltage
+across them. `vbtop` and `mb3` are left on the `vbtop` diode, about 0.1 V below `vdd`, because at
+`vdd` the top-source gates took 0.4 us longer to come down through I/4 at wake.
+
+The output switches return to `awake` instead of `vss`. Awake, their gate then sits 0.4 V below
+their source, and at fast_hot each one leaks 0.03 pA and conducts 0.3 pS. A switch to `vss` leaks
+0.17 nA and conducts 0.15 nS there, which took 0.26 dB off the DC gain. Every other switch sits on a
+node whose impedance is low or inside a loop, and its leakage moves no figure.
+
+The bias holds `vbp` at `vdd` until its loop runs and then brings it down within about 0.3 us. The
+switches open 220 to 690 ns after the enable edge (fast_hot at code 31 to slow_cold at code 0),
+once `vbp` has covered 72 to 98 % of that swing and well before the bias current settles. The
+state they leave has both cascodes off and the common-mode control at `vss`, so every loop starts
+in the direction of its final state. From sleep the filter settles in 13.04 us at typ, against
+12.98 us for the cell without switches in the same testbench.
+
+Going to sleep is slower. `xdetect_pull` discharges `detect` only by leakage, so the switches
+close 0.47 us after the bias stops at fast_hot, 11 us at typ and 290 us at slow_cold. Until then the nodes drift as they did
+before, which affects neither the filter nor the operating point of a chip that starts asleep.
+
+Asleep the cell draws 0.07, 0.82 and 14.5 nA at slow_cold, typ and fast_hot (11.7 nA at fast_hot
+without the switches).
+
 ## Results
 
 All figures are from the schematic with the real `bias` cell, run with
@@ -39,11 +83,11 @@ All figures are from the schematic with the real `bias` cell, run with
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| DC gain, code 0 / 13 / 31 (dB) | 79.5 / 79.4 / 78.3 | 83.3 / 82.1 / 80.4 | 73.0 / 73.0 / 64.7 |
-| Gm per side at code 13 (uS) | 4.42 | 3.96 | 4.93 |
-| CMFB phase margin, worst code (deg) | 67.8 | 73.0 | 61.9 |
-| NMOS boost phase margin, worst code (deg) | 79.4 | 81.0 | 79.2 |
-| PMOS boost phase margin, worst code (deg) | 75.0 | 77.0 | 72.6 |
+| DC gain, code 0 / 13 / 31 (dB) | 79.5 / 79.4 / 78.3 | 83.3 / 82.0 / 80.3 | 73.0 / 73.0 / 65.1 |
+| Gm per side at code 13 (uS) | 4.42 | 3.99 | 4.90 |
+| CMFB phase margin, worst code (deg) | 67.8 | 72.9 | 61.9 |
+| NMOS boost phase margin, worst code (deg) | 79.4 | 80.9 | 79.2 |
+| PMOS boost phase margin, worst code (deg) | 74.9 | 76.9 | 72.6 |
 
 The scratch decks in `build/work/ota` gave the remaining figures. Noise is input-referred for the
 biquad from 100 Hz to 100 kHz at the code that puts its corner near 100 kHz. THD is that of one
@@ -58,7 +102,6 @@ transconductor with 100 mVpp differential input and its outputs held at `vcm`.
 | THD of one transconductor (dB) | -44.8 | -49.5 | -42.6 |
 
 At typ the cell draws 2.36, 4.29 and 6.95 uA at codes 0, 13 and 31, and loads `vbp` with 1.4 pF.
-Asleep at fast_hot it draws 12 nA.
 
 ## Trim range
 
@@ -86,6 +129,6 @@ about 1/Gm, and that region does not exist. Each bench takes under 40 s of CPU a
 | item | state |
 |---|---|
 | flicker part of the noise | 35 to 43 uVrms against the 30 uVrms budget. The top sources and the sinks give most of it. The 150 uVrms limit holds. |
-| NMOS cascode at fast_hot, code 31 | `vrefn` rises to 0.31 V and the output common mode falls to 0.38 V, leaving the cascode in triode. The gain drops to 64.7 dB there. The search puts fast_hot near code 3. |
+| NMOS cascode at fast_hot, code 31 | `vrefn` rises to 0.31 V and the output common mode falls to 0.38 V, leaving the cascode in triode. The gain drops to 65.1 dB there. The search puts fast_hot near code 3. |
 | output common mode | 0.38 V at fast_hot and 0.41 V at slow_cold, because the NMOS sinks' drain-induced barrier lowering moves the sink balance. |
 | spare codes at slow_cold | about two, where the plan asked for four |
