@@ -150,7 +150,7 @@ xpin_nbmirn nbmirn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_pbfoldp pbfoldp asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_pbfoldn pbfoldn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 * The output pins return to awake instead of vss. Awake, their gate then sits 0.4 V below their
-* source, and their leakage no longer lowers the gain (0.3 dB at fast_hot with a pin to vss).
+* source, and their leakage no longer lowers the gain (0.26 dB at fast_hot with a pin to vss).
 xpin_outp outp asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_outn outn asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
 

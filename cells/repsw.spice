@@ -16,15 +16,10 @@ xenb_n enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xenb_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xeni_n eni enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xeni_p eni enb vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-* rstd lags rsti by one stage, so the output chopper closes only after the preload and hold
-* switches have opened
-xrstd_n rstd rsti vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrstd_p rstd rsti vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * Straight phase, NOR(chop, s1)
-* The feedback is taken from s0 and s1. A phase's output switches open two stages after its s
-* node falls, and the other phase's close five stages after it, so the four capacitor nodes are
-* never shorted.
+* The feedback is taken after both gate drivers, so the cross phase starts only when the straight
+* switches are off and the four capacitor nodes are never shorted.
 xx0_na x0 chop vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx0_nb x0 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx0_pa x0_m chop vdd vdd sg13_lv_pmos w=1.2u l=0.3u
@@ -76,22 +71,6 @@ xdp_pb dp rst dp_m vdd sg13_lv_pmos w=1.2u l=0.3u
 xd_n d dp vss vss sg13_lv_nmos w=0.15u l=0.13u
 xd_p d dp vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
-* Output gates, straight on NAND(s0, rstd)
-xep_na ep s0 ep_m vss sg13_lv_nmos w=0.3u l=0.13u
-xep_nb ep_m rstd vss vss sg13_lv_nmos w=0.3u l=0.13u
-xep_pa ep s0 vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xep_pb ep rstd vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xe_n e ep vss vss sg13_lv_nmos w=0.15u l=0.13u
-xe_p e ep vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-
-* Output gates, cross on NAND(s1, rstd)
-xfp_na fp s1 fp_m vss sg13_lv_nmos w=0.3u l=0.13u
-xfp_nb fp_m rstd vss vss sg13_lv_nmos w=0.3u l=0.13u
-xfp_pa fp s1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xfp_pb fp rstd vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-xf_n f fp vss vss sg13_lv_nmos w=0.15u l=0.13u
-xf_p f fp vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-
 * Input chopper
 * Only gate charge of the ota's input pair flows here, so small switches do.
 xinp_cal_n inp_ota a cal_in vss sg13_lv_nmos w=0.5u l=0.13u
@@ -106,28 +85,14 @@ xinn_vcm_p inn_ota dp vcm vdd sg13_lv_pmos w=1u l=0.13u
 * Output chopper
 * Kept small because every fF on the ota side loses 0.02% of the voltage across Crep at the chop.
 * Ron under 30 kOhm keeps Gm Ron far below 1, so the ota's loops still see a capacitive load.
-* Open during rst, so the ota's common-mode loop draws no current through the preload switches.
-xstr_p_n outp_ota e capp vss sg13_lv_nmos w=1u l=0.13u
-xstr_p_p outp_ota ep capp vdd sg13_lv_pmos w=2u l=0.13u
-xstr_n_n outn_ota e capn vss sg13_lv_nmos w=1u l=0.13u
-xstr_n_p outn_ota ep capn vdd sg13_lv_pmos w=2u l=0.13u
-xcrs_p_n outp_ota f capn vss sg13_lv_nmos w=1u l=0.13u
-xcrs_p_p outp_ota fp capn vdd sg13_lv_pmos w=2u l=0.13u
-xcrs_n_n outn_ota f capp vss sg13_lv_nmos w=1u l=0.13u
-xcrs_n_p outn_ota fp capp vdd sg13_lv_pmos w=2u l=0.13u
-
-* Ota hold during rst
-* The two switches short the ota outputs and hang them on a MIM about as large as both sides of
-* Crep's grounded part, so the common-mode loop sees its usual load and does not ring. Outside
-* rst the MIM is cut off, and each ota output keeps only one small switch junction.
-xhold_p_n outp_ota rsti hold vss sg13_lv_nmos w=0.5u l=0.13u
-xhold_p_p outp_ota rstb hold vdd sg13_lv_pmos w=1u l=0.13u
-xhold_n_n outn_ota rsti hold vss sg13_lv_nmos w=0.5u l=0.13u
-xhold_n_p outn_ota rstb hold vdd sg13_lv_pmos w=1u l=0.13u
-xhold hold vss cap_cmim w=28u l=28u
-* Park the MIM on vcm between resets. The NMOS alone closes one stage after the preload opens,
-* so the parked charge never reaches the preload.
-xpark hold rstd vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xstr_p_n outp_ota s0 capp vss sg13_lv_nmos w=1u l=0.13u
+xstr_p_p outp_ota x0b capp vdd sg13_lv_pmos w=2u l=0.13u
+xstr_n_n outn_ota s0 capn vss sg13_lv_nmos w=1u l=0.13u
+xstr_n_p outn_ota x0b capn vdd sg13_lv_pmos w=2u l=0.13u
+xcrs_p_n outp_ota s1 capn vss sg13_lv_nmos w=1u l=0.13u
+xcrs_p_p outp_ota x1b capn vdd sg13_lv_pmos w=2u l=0.13u
+xcrs_n_n outn_ota s1 capp vss sg13_lv_nmos w=1u l=0.13u
+xcrs_n_p outn_ota x1b capp vdd sg13_lv_pmos w=2u l=0.13u
 
 * Preload switches
 * Sized for 12 kOhm at 0.6 V in slow_cold, so 10 pF behind the 10 kOhm reference settles over
@@ -155,6 +120,5 @@ xw_calin cal_in vss cparasitic c=3f
 xw_calth cal_th vss cparasitic c=3f
 xw_vcm vcm vss cparasitic c=3f
 xw_vbp vbp_rep vss cparasitic c=5f
-xw_hold hold vss cparasitic c=3f
 
 .ends repsw

@@ -20,17 +20,9 @@ RESIDUE = 20e-6         # allowed settling residue
 RAMP = 0.142
 VDD = 1.2
 
-# Ota common-mode load, from netlists/replica.spice and the MIM density of 1.5 fF/um2
-CMIM = 1.5e-15          # F/um2
-C_GROUND_SIDE = 18.2 ** 2 * CMIM
-C_WIRE_SIDE = 60e-15
-RELEASE_STEP_MEASURED = {"slow_cold": 0.69e-3, "typ": 0.80e-3, "fast_hot": 0.92e-3}  # V, replica_preload.sp
-
 
 def tg_ron(width_n, signal=0.60):
-    levels = sorted(RON_TG_UNIT_SLOW)
-    unit = np.interp(signal, levels, [RON_TG_UNIT_SLOW[level] for level in levels])
-    return unit / (width_n / 1e-6)
+    return RON_TG_UNIT_SLOW[signal] / (width_n / 1e-6)
 
 
 def main():
@@ -67,30 +59,13 @@ def main():
     print(f"  loss at the chop {100 * loss:.2f}% of the voltage across Crep")
     print(f"  Ron {tg_ron(1e-6) / 1e3:.0f} kOhm worst, Gm Ron = {4.44e-6 * tg_ron(1e-6):.2f}")
 
-    print("Ota hold during rst")
-    c_cm = 2 * (C_GROUND_SIDE + C_WIRE_SIDE)
-    side = np.sqrt(c_cm / CMIM)
-    chosen_side = 28.0
-    c_hold = chosen_side ** 2 * CMIM
-    print(f"  common-mode load while integrating, both sides: {c_cm * 1e12:.2f} pF")
-    print(f"  square MIM of {side:.1f} um matches it, {chosen_side:.0f} um chosen: {c_hold * 1e12:.2f} pF")
-    r_parallel = tg_ron(0.5e-6, 0.40) / 2
-    print(f"  two hold switches in parallel {r_parallel / 1e3:.1f} kOhm: zero at "
-          f"{1 / (2 * np.pi * r_parallel * c_hold) / 1e6:.0f} MHz, above the common-mode crossover")
-    c_hold_switch = DRAIN_C_UNIT / 2
-    print(f"  one hold switch adds {c_hold_switch * 1e15:.1f} fF per ota output: "
-          f"{100 * 2 * c_hold_switch / C_SIDE:.3f}% more loss at the chop")
-    print("Release step, charge shared with the ota side at 0.4 V")
-    for corner, step in RELEASE_STEP_MEASURED.items():
-        print(f"  {corner}: {step * 1e3:.2f} mV measured, {step / STEP * C_SIDE * 1e15:.0f} fF on each ota output")
-
     print("Input chopper")
     r_input = tg_ron(0.5e-6)
     print(f"  Ron {r_input / 1e3:.0f} kOhm worst into about 200 fF of ota gate: "
           f"{r_input * 200e-15 * 1e9:.0f} ns")
 
     print("Control logic leakage at fast_hot")
-    gates = 24
+    gates = 19
     per_gate = 0.5 * (0.15 * LEAK_N_PER_UM + 0.6 * LEAK_P_PER_UM)
     print(f"  {gates} gates at {per_gate * 1e9:.2f} nA: {gates * per_gate * 1e9:.1f} nA")
 

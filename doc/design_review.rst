@@ -83,7 +83,8 @@ quoted here come from the schematic and name the run that made them; the README 
      - major
      - ``wake`` also starts asleep from the DC operating point, with the held code and the 50 mV
        input applied, and reports the slower of its two runs.
-     - ``wake`` (row wake) at every corner.
+     - ``wake`` (rows wake and, for the run from sleep alone, the project's row wake_from_sleep)
+       at every corner. At slow_cold the operating point fails and both rows are pending.
    * - R2-2
      - The filter equations lost a factor of two. Each output receives Gm vin and the other -Gm
        vin, so the differential node obeys C dv/dt = 2 Gm vin, and the planned values give 199 kHz
@@ -91,4 +92,5 @@ quoted here come from the schematic and name the run that made them; the README 
      - blocker
      - Gm stays at 4.44 uS per side for the noise budget, and C1, C2 and Crep double to 10, 20 and
        10 pF per side, which keeps the 1:7.2 reference ratio.
-     - ``cal`` (fc) and ``ota_gain`` (gm_us).
+     - ``cal`` (fc) and the project's row gm_per_side on ``ota_gain`` (Gm per side at code 13,
+       4.22 to 4.66 uS at typ).

@@ -32,12 +32,6 @@ xcon outn_ota 0 cparasitic c={cota}
 xcip inp_ota 0 cparasitic c=200f
 xcin inn_ota 0 cparasitic c=200f
 
-* Common-mode hold of the ota outputs
-* The ota's common-mode loop is the only DC path of its outputs while rst holds them apart from
-* Crep. 10 GOhm to vcm stands in for it, so the operating point solves, and carries under 15 pA.
-rhop outp_ota vcm 10g
-rhon outn_ota vcm 10g
-
 * Crep, floating halves with plates swapped and a grounded part per side
 xcf1 capp capn cap_cmim w=38.73u l=38.73u
 xcf2 capn capp cap_cmim w=38.73u l=38.73u

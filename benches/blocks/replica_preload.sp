@@ -23,8 +23,7 @@ vc3 c3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vc4 c4 0 {vdd * floor(code / 16)}
 
 * One bit of the search through the kit buffers
-* rst from 2 to 4 us, chop at 8 us, strobe at 12 us. The replica integrates from its operating
-* point until 2 us, so the first preload starts with the ota outputs at the rails.
+* rst from 2 to 4 us, chop at 8 us, strobe at 12 us
 ven en_src 0 {vdd}
 vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0)
 vchop chop_src 0 pwl(0 0 8u 0 8.001u {vdd})
@@ -39,45 +38,26 @@ xbias vbp en c0 c1 c2 c3 c4 vdd 0 bias
 xrep cal_in cal_th vcm capp capn vbp chop rst en vdd 0 replica
 xcmp capp capn stb decision vdd 0 strongarm
 xload decision_buf decision vdd 0 sg13g2_buf_1
-* Start the SR latch from one side, since a balanced latch can stall the operating point
-.nodeset v(decision)=0 v(xcmp.qb)={vdd}
-
-* Without a path to ground on every node the operating point of the open-loop integrator does not
-* converge at slow_cold. 1 TOhm draws under 1 pA, far below anything measured here.
-.options rshunt=1e12
+.nodeset v(decision)=0
 
 .control
 set num_threads=1
-save capp capn vcm decision xrep.outp_ota xrep.outn_ota
-
-* Whole bit at both ends of the trim range and at the typical landing code
-foreach value 0 13 31
+foreach value 4 13 27
   alterparam code=$value
   reset
-  echo "code $value: one bit to the strobe"
   tran 2n 13u 0 10n
   let vd = v(capp) - v(capn)
-  let cm_ota = (v(xrep.outp_ota) + v(xrep.outn_ota)) / 2
 
   * Preload against the ideal, and the pull on the vcm pin
   meas tran vd_rst find vd at=3.99u
   meas tran vcm_rst find v(vcm) at=3.99u
-  meas tran cm_rst find cm_ota at=3.99u
   let preload_mv = (vd_rst + 0.144) * 1e3
   let vcm_dip_mv = (0.4 - vcm_rst) * 1e3
-  let hold_cm_mv = (cm_rst - 0.4) * 1e3
 
   * Step at the release, from the ramp extrapolated back to 4 us
   meas tran ra find vd at=4.5u
   meas tran rb find vd at=5.5u
-  let start = ra - (rb - ra) / 2
-  let release_mv = (start - vd_rst) * 1e3
-  let start_error_mv = (start + 0.144) * 1e3
-
-  * Undershoot of the ota common mode below its settled level after the release
-  meas tran cm_low min cm_ota from=4.05u to=7.9u
-  meas tran cm_late find cm_ota at=7.9u
-  let undershoot_mv = (cm_late - cm_low) * 1e3
+  let release_mv = (ra - (rb - ra) / 2 - vd_rst) * 1e3
 
   * Step at the chop, from the ramps on either side extrapolated to 8 us
   meas tran ba find vd at=6.9u
@@ -89,44 +69,11 @@ foreach value 0 13 31
   let chop_mv = (after - before) * 1e3
   let chop_pct = 100 * (after - before) / before
 
-  * Ramp against the preload at the strobe, and the comparator's verdict
   meas tran vd_end find vd at=11.99u
-  meas tran out_end find v(decision) at=12.9u
   let end_mv = vd_end * 1e3
-  let verdict = out_end > 0.5
-  echo "code $value: preload off by $&preload_mv mV, release step $&release_mv mV, start off by $&start_error_mv mV, vcm dip $&vcm_dip_mv mV, chop step $&chop_mv mV ($&chop_pct %), end $&end_mv mV"
+  echo "code $value: preload off by $&preload_mv mV, vcm dip $&vcm_dip_mv mV, release step $&release_mv mV, chop step $&chop_mv mV ($&chop_pct %), end $&end_mv mV"
   echo "preload_error_code{$value}_mv = $&preload_mv"
-  echo "release_step_code{$value}_mv = $&release_mv"
-  echo "start_error_code{$value}_mv = $&start_error_mv"
-  echo "vcm_dip_code{$value}_mv = $&vcm_dip_mv"
-  echo "hold_cm_code{$value}_mv = $&hold_cm_mv"
-  echo "cm_undershoot_code{$value}_mv = $&undershoot_mv"
-  echo "chop_step_code{$value}_mv = $&chop_mv"
   echo "chop_loss_code{$value}_pct = $&chop_pct"
-  echo "strobe_vd_code{$value}_mv = $&end_mv"
-  echo "decision_code{$value} = $&verdict"
-  destroy all
-end
-
-* Preload and release alone at the codes where the search lands at each corner
-foreach value 3 4 5 14 15 27 28 29 30
-  alterparam code=$value
-  reset
-  echo "code $value: preload and release"
-  tran 2n 5.6u 0 10n
-  let vd = v(capp) - v(capn)
-  meas tran vd_rst find vd at=3.99u
-  meas tran ra find vd at=4.5u
-  meas tran rb find vd at=5.5u
-  let preload_mv = (vd_rst + 0.144) * 1e3
-  let start = ra - (rb - ra) / 2
-  let release_mv = (start - vd_rst) * 1e3
-  let start_error_mv = (start + 0.144) * 1e3
-  echo "code $value: preload off by $&preload_mv mV, release step $&release_mv mV, start off by $&start_error_mv mV"
-  echo "preload_error_code{$value}_mv = $&preload_mv"
-  echo "release_step_code{$value}_mv = $&release_mv"
-  echo "start_error_code{$value}_mv = $&start_error_mv"
-  destroy all
 end
 .endc
 .end

@@ -33,8 +33,6 @@ is2c capp2 0 0.5u
 is2d capn2 0 0.5u
 rs2c outp2 sig 1g
 rs2d outn2 sig 1g
-* 0.5 uA through the two hold switches in series, from outn2 to outp2
-is2h outp2 outn2 0.5u
 
 .control
 set num_threads=1
@@ -53,14 +51,13 @@ let r_pre_p = (v(sig) - v(capp2)) / 0.5u
 let r_pre_n = (v(sig) - v(capn2)) / 0.5u
 let r_rst_inp = (v(sig) - v(inp2)) / 0.5u
 let r_rst_inn = (v(sig) - v(inn2)) / 0.5u
-let r_hold = (v(outn2) - v(outp2)) / 0.5u / 2
 let r_en = (v(vb) - v(vbr0)) / 0.5u
 let vbp_off = v(vbr2)
 
 print v(sig) r_cal_inp r_cal_inn r_vcm_inp r_str_p r_crs_p r_pre_p r_pre_n r_en
 
 * Worst over the range
-foreach name r_cal_inp r_vcm_inn r_cal_inn r_vcm_inp r_str_p r_str_n r_crs_p r_crs_n r_pre_p r_pre_n r_rst_inp r_rst_inn r_hold r_en
+foreach name r_cal_inp r_vcm_inn r_cal_inn r_vcm_inp r_str_p r_str_n r_crs_p r_crs_n r_pre_p r_pre_n r_rst_inp r_rst_inn r_en
   let rmax = vecmax({$name}) / 1k
   echo "{$name}_max_kohm = $&rmax"
 end

@@ -3,9 +3,7 @@
 These decks characterise the replica switches and the comparator on their own, outside signoff.
 Each is a plain ngspice deck that includes `corner.inc`, which `run.py` writes for the corner
 asked for. The runner also copies `replica_front.inc`, a fixture that places `repsw` between
-Crep (kit MIMs), the references behind their source impedances and estimated ota loads. Because
-the output chopper is open during rst, the fixture gives each ota output 10 GOhm to vcm in place
-of the ota's common-mode loop, so that the operating point solves.
+Crep (kit MIMs), the references behind their source impedances and estimated ota loads.
 
 Run a deck at every corner, or at some of them:
 
@@ -39,25 +37,16 @@ python3 benches/blocks/run.py benches/blocks/replica_preload.sp \
 
 | deck | what it shows | main figures |
 |---|---|---|
-| `repsw_ron.sp` | on-resistance of every switch over 0.35 to 0.6 V (vbp path over 0.65 to 0.9 V), hold switches included | `r_*_max_kohm`, `vbp_rep_off_min_v` |
-| `repsw_charge.sp` | preload settling, then charge injection and charge shared with the ota side at the end of rst, loss at each chop, leakage with en low | `pre_error_mv`, `chop_loss_pct`, `chop_loss_switch_pct`, `idd_off_*_na`, `ivbp_off_*_na` |
+| `repsw_ron.sp` | on-resistance of every switch over 0.35 to 0.6 V (vbp path over 0.65 to 0.9 V) | `r_*_max_kohm`, `vbp_rep_off_min_v` |
+| `repsw_charge.sp` | preload settling and charge injection at the end of rst, loss at each chop, leakage with en low | `pre_error_mv`, `chop_loss_pct`, `chop_loss_switch_pct`, `idd_off_*_na`, `ivbp_off_*_na` |
 | `strongarm_decide.sp` | decision for 1 mV either way on Crep at 0.35, 0.45 and 0.6 V, kickback, idle current | `tdec_1mv_max_ns`, `kick_against_max_uv`, `cm_kick_max_mv`, `wrong_decisions` |
 | `strongarm_idle.sp` | idle current with clk low, 100 us after a decision each way | `idle_high_na`, `idle_low_na` |
 | `strongarm_offset.sp` | input-referred offset of one mismatch sample by bisection | `offset_mv`, `sample_held` |
 | `device_points.sp` | operating points behind the sizing scripts | `tail_ua`, `input_gm_over_id`, `sa_cin_ground_ff` |
-| `replica_preload.sp` | one search bit with the ota and the comparator at codes 0, 13 and 31, and the preload and release alone at the codes where the corners land | `preload_error_code*_mv`, `release_step_code*_mv`, `start_error_code*_mv`, `chop_loss_code*_pct`, `cm_undershoot_code*_mv`, `decision_code*` |
+| `replica_preload.sp` | one search bit with the ota at codes 4, 13 and 27 | `preload_error_code*_mv`, `chop_loss_code*_pct` |
 
 A kick is counted until the comparator's latch nodes are 50 mV apart. After that point the
 regeneration holds the decision, and the larger kick that follows pushes Crep the way it was
 decided. The ota load in `replica_front.inc` is an estimate (30 fF per output, 200 fF per input).
 `chop_loss_switch_pct` repeats the chop with that estimate removed, which leaves the switches and
 their wiring alone.
-
-In `replica_preload.sp` the replica integrates from its operating point, so the first rst starts
-with the ota outputs at the rails. The preload error is the plate difference at the end of rst
-against -144 mV. The release step is the jump when rst ends, found by extrapolating the ramp from
-4.5 and 5.5 us back to 4 us, and the start error is the sum of the two. The chop figures come from
-the ramps on either side of the chop, extrapolated to 8 us. `decision_code*` is the comparator's
-output after the strobe (1 when capp was above capn), to be read against `strobe_vd_code*_mv`.
-The deck sets `rshunt=1e12`, because the operating point of the open-loop integrator does not
-converge at slow_cold without a path to ground on every node.

@@ -10,35 +10,34 @@ behind them.
 
 ## Signal path
 
-The tails are 6u/12.5u against the 6u/10u diode of `bias`, so each input device carries 0.8 I
-(0.59 uA at code 13). At that current the 44u/2u input devices sit in weak inversion with
-gm = 17.0 uS, and the 108 kOhm resistor makes x = gm R/2 = 0.92. Gm is then gm/(2 (1 + x)) per
-side and follows x/(1 + x), so the trim spans 0.72 to 1.23 of its code-13 value.
+The tails are 6u/12.5u against the 6u/10u diode of `bias`, so each input device carries 0.8 I (0.59
+uA at code 13). At that current the 44u/2u input devices sit in weak inversion with gm = 17.0 uS,
+and the 108 kOhm resistor makes x = gm R/2 = 0.92. Gm is then gm/(2 (1 + x)) per side and follows
+x/(1 + x), so the trim spans 0.72 to 1.23 of its code-13 value.
 
-The folding nodes sit at `vrefn` (0.2 V above `vss`) and the PMOS cascode sources at `vrefp`
-(0.2 V below `vdd`). Both references are self-cascodes on I/4, so they follow the corners by a
-difference of two gate voltages. They still rise with the code, from 0.16 V at code 0 to 0.24 V at
-code 31.
+The folding nodes sit at `vrefn` (0.2 V above `vss`) and the PMOS cascode sources at `vrefp` (0.2 V
+below `vdd`). Both references are self-cascodes on I/4, so they follow the corners by a difference
+of two gate voltages. They still rise with the code, from 0.16 V at code 0 to 0.24 V at code 31.
 
-Each sink has a fixed part (I, on `vbn`) and a part under common-mode control (0.5 I, on `cmc`).
-The top sources carry 0.75 I. Keeping the controlled part small keeps the CMFB loop gain low
-enough for the pole on `cmc`, which the three transconductors of node 1 share.
+Each sink has a fixed part (I, on `vbn`) and a part under common-mode control (0.5 I, on `cmc`). The
+top sources carry 0.75 I. Keeping the controlled part small keeps the CMFB loop gain low enough for
+the pole on `cmc`, which the three transconductors of node 1 share.
 
 ## Boost amplifiers
 
-The NMOS cascodes are boosted by PMOS-input amplifiers with a mirror load. The PMOS cascodes need
-an NMOS input near `vdd`, where a plain mirror load leaves the output no room above the input
-sources, so their amplifiers fold the output through a second mirror. A 100 fF MIM on every booster
-output puts the loop crossover near 1.5 MHz, below the fold-node and mirror poles. The outp-side
-boosters drive `nbo` and `pbo`, and the biquad joins them to `ncg` and `pcg`. The outn-side loops
-are closed inside the cell.
+The NMOS cascodes are boosted by PMOS-input amplifiers with a mirror load. The PMOS cascodes need an
+NMOS input near `vdd`, where a plain mirror load leaves the output no room above the input sources,
+so their amplifiers fold the output through a second mirror. A 100 fF MIM on every booster output
+puts the loop crossover near 1.5 MHz, below the fold-node and mirror poles. The outp-side boosters
+drive `nbo` and `pbo`, and the biquad joins them to `ncg` and `pcg`. The outn-side loops are closed
+inside the cell.
 
 ## Power-down
 
 With `vbp` at `vdd` every current source of the cell is off, and a node between off devices is set
 by nothing but leakage, a few femtoamperes at slow_cold. ngspice then finds no operating point for
-the asleep chip (see the note Operating point of a powered-down transconductor). The cell therefore holds each internal node at a
-rail until bias current flows again.
+the asleep chip (see the note Operating point of a powered-down transconductor). The cell therefore
+holds its internal nodes at a rail until bias current flows again.
 
 `xdetect` (0.3u/2u on `vbp`) copies about I/4 while the bias ramps. `xdetect_pull`, an NMOS held
 off, pulls `detect` down by its leakage alone (10 pA at slow_cold, 7 nA at fast_hot), which is 38
@@ -63,23 +62,24 @@ their source, and at fast_hot each one leaks 0.03 pA and conducts 0.3 pS. A swit
 node whose impedance is low or inside a loop, and its leakage moves no figure.
 
 The bias holds `vbp` at `vdd` until its loop runs and then brings it down within about 0.3 us. The
-switches open 220 to 690 ns after the enable edge (fast_hot at code 31 to slow_cold at code 0),
-once `vbp` has covered 72 to 98 % of that swing and well before the bias current settles. The
-state they leave has both cascodes off and the common-mode control at `vss`, so every loop starts
-in the direction of its final state. From sleep the filter settles in 13.04 us at typ, against
-12.98 us for the cell without switches in the same testbench.
+switches open 220 to 690 ns after the enable edge (fast_hot at code 31 to slow_cold at code 0), once
+`vbp` has covered 72 to 98 % of that swing and well before the bias current settles. The state they
+leave has both cascodes off and the common-mode control at `vss`, so every loop starts in the
+direction of its final state. From sleep the filter settles in 13.04 us at typ, against 12.98 us for
+the cell without switches in the same testbench.
 
-Going to sleep is slower. `xdetect_pull` discharges `detect` only by leakage, so the switches
-close 0.47 us after the bias stops at fast_hot, 11 us at typ and 290 us at slow_cold. Until then the nodes drift as they did
-before, which affects neither the filter nor the operating point of a chip that starts asleep.
+Going to sleep is slower. `xdetect_pull` discharges `detect` only by leakage, so the switches close
+0.47 us after the bias stops at fast_hot, 11 us at typ and 290 us at slow_cold. Until then the nodes
+drift as they did before, which affects neither the filter nor the operating point of a chip that
+starts asleep.
 
 Asleep the cell draws 0.07, 0.82 and 14.5 nA at slow_cold, typ and fast_hot (11.7 nA at fast_hot
 without the switches).
 
 ## Results
 
-All figures are from the schematic with the real `bias` cell, run with
-`signoff sim signoff/narif.toml BENCH --corner CORNER`.
+All figures are from the schematic with the real `bias` cell, run with `signoff sim
+signoff/narif.toml BENCH --corner CORNER`.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -105,24 +105,24 @@ At typ the cell draws 2.36, 4.29 and 6.95 uA at codes 0, 13 and 31, and loads `v
 
 ## Trim range
 
-At code 13 the biquad's corner is 100.8 kHz at typ, 83.0 kHz at slow_cold and 124.0 kHz at
-fast_hot. Code 31 lifts slow_cold to 102.0 kHz and code 0 takes fast_hot down to 89.5 kHz. The
-search therefore lands near code 30 at slow_cold with about two codes to spare, and near code 3 at
-fast_hot with about five.
+At code 13 the biquad's corner is 100.8 kHz at typ, 83.0 kHz at slow_cold and 124.0 kHz at fast_hot.
+Code 31 lifts slow_cold to 102.0 kHz and code 0 takes fast_hot down to 89.5 kHz. The search
+therefore lands near code 30 at slow_cold with about two codes to spare, and near code 3 at fast_hot
+with about five.
 
 ## Benches
 
 `ota_gain` holds one transconductor open loop with 1e15 H from each output to the opposite input,
 and AC-couples a 1 kOhm source to the inputs through 1 F, so the loop is closed at DC only. The
-output carries node 2 of the biquad and the input of a second transconductor. The sweep starts at
-1 mHz because the output pole lies between 3 and 50 Hz. A second copy, with its outputs held at
-`vcm` by 0 V sources, gives the short-circuit Gm.
+output carries node 2 of the biquad and the input of a second transconductor. The sweep starts at 1
+mHz because the output pole lies between 3 and 50 Hz. A second copy, with its outputs held at `vcm`
+by 0 V sources, gives the short-circuit Gm.
 
 `stab` breaks the three CMFB loops of node 1 in the biquad together, and the outp-side boost loops
-of one transconductor in the `ota_gain` setting. Each of the three circuits has its own `bias`.
-The sweep starts at 100 Hz. Below a few hundred hertz the open integrator's own output resistance
-lowers the boost loop gain toward 0 dB, with the phase near zero. In the filter the nodes sit at
-about 1/Gm, and that region does not exist. Each bench takes under 40 s of CPU at typ.
+of one transconductor in the `ota_gain` setting. Each of the three circuits has its own `bias`. The
+sweep starts at 100 Hz. Below a few hundred hertz the open integrator's own output resistance lowers
+the boost loop gain toward 0 dB, with the phase near zero. In the filter the nodes sit at about
+1/Gm, and that region does not exist. Each bench takes under 40 s of CPU at typ.
 
 ## Open items
 
