@@ -67,7 +67,9 @@ quoted here come from the schematic and name the run that made them; the README 
      - The trim was not centred, so slow_cold pinned at code 31 with nothing spare.
      - major
      - The ota is sized so that the typical corner lands near code 13, which leaves slow_cold near
-       27 and fast_hot near 4.
+       27 and fast_hot near 4. On the schematic the search lands at code 14 at typ, 30 at
+       slow_cold (code 31 spare) and 4 at fast_hot (``signoff sim signoff/narif.toml cal --corner
+       CORNER --samples 0``).
      - ``cal`` prints the code at every corner.
    * - DR-9
      - With every filter bench calibrating in transient, CI needed about 120 CPU-minutes.
@@ -94,3 +96,28 @@ quoted here come from the schematic and name the run that made them; the README 
        10 pF per side, which keeps the 1:7.2 reference ratio.
      - ``cal`` (fc) and the project's row gm_per_side on ``ota_gain`` (Gm per side at code 13,
        4.22 to 4.66 uS at typ).
+   * - R3-4
+     - Mismatch ran only at typ, where one code moves fc by about 1.8%. At fast_hot one code moves
+       it by about 3.5% and the search lands near code 3, so a sample whose decision point sits
+       low lands a code lower, close to the limit.
+     - major
+     - The project's row fc_mismatch_fast_hot runs ten fixed-seed samples of ``cal`` at fast_hot
+       beside fc_mismatch at typ. The slow_cold mismatch runs once outside CI and is recorded in
+       the crossings record.
+     - ``cal`` (rows fc_mismatch and fc_mismatch_fast_hot).
+   * - R3-5
+     - ``startup`` held the tail drains with a controlled source and never ramped the supply on the
+       whole circuit, so the otas' own references and sleep lines never started from a ramp.
+     - major
+     - ``startup`` ramps the supply of the whole circuit in 1 us and in 100 us with the logic in
+       reset as kit cells, then raises wake with the code held. The reference current is seen
+       through one more tail copy on ``vbp`` beside its real loads, and the filter output is timed
+       too.
+     - ``startup`` (row startup, and the project's row startup_output for the output within 1%)
+       at every corner.
+   * - R3-6
+     - The block decks ran through a script of their own that wrote corner headers and seeds.
+     - minor
+     - The block decks and the crossing corners sit in a configuration of their own outside
+       ``signoff/`` (``benches/blocks/blocks.toml``), run with ``signoff sim``.
+     - The crossings record.

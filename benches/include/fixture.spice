@@ -1,6 +1,7 @@
 * Narif bench fixture
 .param cal_in_mv=20 cal_th_mv=144
-Vdd vdd 0 {vdd}
+.param supply_start=1 ramp_start=1u ramp_time=1u
+Vdd vdd 0 pwl(0 {supply_start * vdd} {ramp_start} {supply_start * vdd} {ramp_start + ramp_time} {vdd})
 
 * references through their source impedances
 Vvcm vcm_ref 0 0.4

@@ -1,13 +1,13 @@
 * Narif calibration logic in co-simulation
-.param held=0 gates=0 reset_start=0
+.param held=0 gates=0 gates_done=1 reset_start=0 reset_end=2.2u clock_start=1u
 .param held_code0=0 held_code1=0 held_code2=0 held_code3=0 held_code4=0
 .param held_cal_en=0 held_cal_done=1 held_rep_rst=0 held_chop=0 held_strobe=0
 
 .include build/logic/narif_cal_gates.spice
 
 * bench clock and power-on reset
-Vclk clk 0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
-Vrst rst_n 0 pwl(0 {reset_start * vdd} 2.2u {reset_start * vdd} 2.205u {vdd})
+Vclk clk 0 pulse(0 {vdd} {clock_start} 5n 5n 495n 1u)
+Vrst rst_n 0 pwl(0 {reset_start * vdd} {reset_end} {reset_start * vdd} {reset_end + 5n} {vdd})
 
 * Once the code is held, every output stays at its last level and bias_en follows wake. Icarus can
 * run only once in a process, so the held state replaces the co-simulation instead of restarting it.
@@ -34,7 +34,9 @@ Aout_strobe [strobe_d] [strobe] logic_out
 .elseif (gates == 1)
 Xlogic clk rst_n wake cmp code0 code1 code2 code3 code4 cal_en cal_done bias_en rep_rst chop strobe
 + vdd 0 narif_cal_gates
+.if (gates_done == 1)
 .include build/logic/narif_cal_done.ic
+.endif
 .else
 Vheld_code0 code0 0 {held_code0 * vdd}
 Vheld_code1 code1 0 {held_code1 * vdd}
@@ -51,7 +53,7 @@ Vheld_strobe strobe 0 {held_strobe * vdd}
 
 * The comparator's SR latch holds its last decision, which a DC solution cannot know. It finds
 * the latch half way, where it draws about 20 uA, and a noiseless transient keeps it there, so
-* the held states start it from out low.
-.if (held == 1)
+* the held states start it from out low. A supply ramp starts it unpowered instead.
+.if (held == 1 && supply_start == 1)
 .ic v(xnarif.decision)=0 v(xnarif.xcmp.qb)=1.2
 .endif

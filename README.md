@@ -114,7 +114,7 @@ the logic in kit cells for the power-down bench. `.ci/run` installs what is miss
 | `noise` | `.noise` from 100 Hz to 100 kHz, input-referred | `in_uvrms` |
 | `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic` | `active_ua`, `pd_ua` |
 | `stab` | loop gains by Middlebrook's double injection: CMFB on node 1 with its three loops broken at once, and the boost loops of one ota | `cmfb_pm_deg`, `boost_n_pm_deg`, `boost_p_pm_deg` |
-| `startup` | supply ramps of 1 us and 100 us and a wake edge, timed from the end of each ramp | `settle_us` |
+| `startup` | the whole circuit with 50 mV at the input: supply ramps of 1 us and 100 us with the logic in reset as kit cells, then a wake edge with the code held, timed from the end of each ramp | `settle_us` (reference current within 2%, seen through one more tail copy on `vbp`), `out_settle_us` (output within 1%) |
 
 Only `cal` and `wake` calibrate in transient. `thd`, `noise` and `supply` find their code in the
 same run by a search on `.ac` that clears a bit where the corner lands above 101.5 kHz, the
