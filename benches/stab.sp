@@ -26,7 +26,7 @@ Xbias_cm vbp_cm en c0 c1 c2 c3 c4 vdd 0 bias
 Rvcm_cm vcm_ref vcm_cm 10k
 Rinp_cm vcm_ref inp_cm 1k
 Rinn_cm vcm_ref inn_cm 1k
-Xfilter inp_cm inn_cm outp_cm outn_cm vcm_cm vbp_cm cm1o cm1c cm2 cm2 vdd 0 biquad
+Xfilter inp_cm inn_cm outp_cm outn_cm vcm_cm vbp_cm cm1o cm1c cm2 cm2 en vdd 0 biquad
 Cadp_cm outp_cm 0 0.25p
 Cadn_cm outn_cm 0 0.25p
 VZcm cm1c cm1o dc 0 ac {vac}
@@ -41,7 +41,7 @@ Csp_n sp_n inp_n 1
 Csn_n sn_n inn_n 1
 Lfbp_n outp_n inn_n 1e15
 Lfbn_n outn_n inp_n 1e15
-Xint_n inp_n inn_n outp_n outn_n vcm_n cm_n cm_n vbp_n nbo_n ncg_n pb_n pb_n vdd 0 ota
+Xint_n inp_n inn_n outp_n outn_n vcm_n cm_n cm_n vbp_n nbo_n ncg_n pb_n pb_n en vdd 0 ota
 XC2a_n outp_n outn_n cap_cmim w=55.45u l=55.45u
 XC2b_n outn_n outp_n cap_cmim w=55.45u l=55.45u
 XC2p_n outp_n 0 cap_cmim w=25.75u l=25.75u
@@ -50,7 +50,7 @@ XW2p_n outp_n 0 cparasitic c=30f
 XW2n_n outn_n 0 cparasitic c=30f
 Cadp_n outp_n 0 0.25p
 Cadn_n outn_n 0 0.25p
-Xnext_n outn_n outp_n nextp_n nextn_n vcm_n cmx_n cmx_n vbp_n nbx_n nbx_n pbx_n pbx_n vdd 0 ota
+Xnext_n outn_n outp_n nextp_n nextn_n vcm_n cmx_n cmx_n vbp_n nbx_n nbx_n pbx_n pbx_n en vdd 0 ota
 Lnextp_n nextp_n vcm_ref 1e15
 Lnextn_n nextn_n vcm_ref 1e15
 Cnextp_n nextp_n 0 10p
@@ -67,7 +67,7 @@ Csp_p sp_p inp_p 1
 Csn_p sn_p inn_p 1
 Lfbp_p outp_p inn_p 1e15
 Lfbn_p outn_p inp_p 1e15
-Xint_p inp_p inn_p outp_p outn_p vcm_p cm_p cm_p vbp_p nb_p nb_p pbo_p pcg_p vdd 0 ota
+Xint_p inp_p inn_p outp_p outn_p vcm_p cm_p cm_p vbp_p nb_p nb_p pbo_p pcg_p en vdd 0 ota
 XC2a_p outp_p outn_p cap_cmim w=55.45u l=55.45u
 XC2b_p outn_p outp_p cap_cmim w=55.45u l=55.45u
 XC2p_p outp_p 0 cap_cmim w=25.75u l=25.75u
@@ -76,7 +76,7 @@ XW2p_p outp_p 0 cparasitic c=30f
 XW2n_p outn_p 0 cparasitic c=30f
 Cadp_p outp_p 0 0.25p
 Cadn_p outn_p 0 0.25p
-Xnext_p outn_p outp_p nextp_p nextn_p vcm_p cmx_p cmx_p vbp_p nbx_p nbx_p pbx_p pbx_p vdd 0 ota
+Xnext_p outn_p outp_p nextp_p nextn_p vcm_p cmx_p cmx_p vbp_p nbx_p nbx_p pbx_p pbx_p en vdd 0 ota
 Lnextp_p nextp_p vcm_ref 1e15
 Lnextn_p nextn_p vcm_ref 1e15
 Cnextp_p nextp_p 0 10p

@@ -12,13 +12,19 @@ Vwake wake 0 pwl(0 {wake_start * vdd} {wake_low} {wake_start * vdd} {wake_low + 
 + {wake_high} 0 {wake_high + 5n} {vdd})
 
 .control
-save vdd code0 code1 code2 code3 code4 cal_en cal_done rep_rst chop strobe outp outn
+save vdd code0 code1 code2 code3 code4 cal_en cal_done bias_en rep_rst chop strobe outp outn
+save xnarif.xbq.xg2.asleep
 
 * calibrate, sleep for 10 us and wake
 tran 50n 120u
 let vout = v(outp) - v(outn)
 wrdata wake_calibrated.txt vout
 echo calibrated 80e-6 > wake_events.txt
+
+* record the sleep entry of the output integrator
+let enable = v(bias_en)
+let asleep = v(xnarif.xbq.xg2.asleep)
+wrdata wake_sleep.txt enable asleep
 
 * hold the code and start asleep from the DC operating point, then wake after 5 us
 let supply = v(vdd)[length(v(vdd)) - 1]

@@ -1,6 +1,6 @@
 * Boosted folded-cascode transconductor
 
-.subckt ota inp inn outp outn vcm cmo cmc vbp nbo ncg pbo pcg vdd vss
+.subckt ota inp inn outp outn vcm cmo cmc vbp nbo ncg pbo pcg en vdd vss
 
 * Bias branches
 * I/4 from vbp, small to keep the load on vbp low. The narrow device runs 11% high, which moves
@@ -8,17 +8,28 @@
 xmb1 vbn vbp vdd vdd sg13_lv_pmos w=1.5u l=10u
 * sink unit, one 3u finger as in every sink, so the ratio holds against width effects
 xmbn vbn vbn vss vss sg13_lv_nmos w=3u l=10u
-xmb2 vrefn_gate vbp vdd vdd sg13_lv_pmos w=1.5u l=10u
-* self-cascode, the strong-inversion bottom less the weak-inversion top puts vrefn 0.2 V up
-xrefn_top vrefn_gate vrefn_gate vrefn vss sg13_lv_nmos w=4u l=1u
-xrefn_bot vrefn vrefn_gate vss vss sg13_lv_nmos w=0.5u l=20u
+xmb2 copy_gate vbp vdd vdd sg13_lv_pmos w=1.5u l=10u
+* mirror reference for the NMOS copies below, a strong-inversion bottom under a weak-inversion top
+xcopy_top copy_gate copy_gate copy_mid vss sg13_lv_nmos w=4u l=1u
+xcopy_bot copy_mid copy_gate vss vss sg13_lv_nmos w=0.5u l=20u
 * copies of that self-cascode sink I/4 each. Their gate sits 0.4 V up, so they leak little asleep.
-xmb3_top vbtop vrefn_gate mb3 vss sg13_lv_nmos w=4u l=1u
-xmb3_bot mb3 vrefn_gate vss vss sg13_lv_nmos w=0.5u l=20u
+xmb3_top vbtop copy_gate mb3 vss sg13_lv_nmos w=4u l=1u
+xmb3_bot mb3 copy_gate vss vss sg13_lv_nmos w=0.5u l=20u
 * top-source unit, one 6u finger
 xmbp vbtop vbtop vdd vdd sg13_lv_pmos w=6u l=5u
-xmb4_top vrefp_gate vrefn_gate mb4 vss sg13_lv_nmos w=4u l=1u
-xmb4_bot mb4 vrefn_gate vss vss sg13_lv_nmos w=0.5u l=20u
+xmb4_top vrefp_gate copy_gate mb4 vss sg13_lv_nmos w=4u l=1u
+xmb4_bot mb4 copy_gate vss vss sg13_lv_nmos w=0.5u l=20u
+
+* vrefn self-cascode on its own I/4
+* The bottom sits in moderate inversion and the wide top deep in weak inversion, so vrefn rises only
+* 50 mV from code 0 to 31 at fast_hot. It must stay above the sinks' saturation voltage at code 0 and
+* leave the NMOS cascodes 50 mV beyond theirs at code 31.
+* Fed from a top-source unit on vbtop. A third I/4 feed on vbp stopped the operating point of the
+* asleep chip at slow_cold.
+xmb5 vrefn_gate vbtop vdd vdd sg13_lv_pmos w=6u l=5u
+xrefn_top vrefn_gate vrefn_gate vrefn vss sg13_lv_nmos w=120u l=1u ng=12
+xrefn_bot vrefn vrefn_gate vss vss sg13_lv_nmos w=3u l=15u
+
 * PMOS self-cascode puts vrefp 0.2 V below vdd
 xrefp_top vrefp_gate vrefp_gate vrefp vdd sg13_lv_pmos w=8u l=1u
 xrefp_bot vrefp vrefp_gate vdd vdd sg13_lv_pmos w=1u l=10u
@@ -78,8 +89,8 @@ xnbcompn ncg_n vss cap_cmim w=8u l=8u
 * NMOS input near vdd. A plain mirror load would leave its output no room above the input
 * sources, so the output is folded through a second mirror.
 * tail about I/8, a copy of the reference self-cascode
-xpbtailp_top pbtailp vrefn_gate pbtailmp vss sg13_lv_nmos w=4u l=1u
-xpbtailp_bot pbtailmp vrefn_gate vss vss sg13_lv_nmos w=0.5u l=40u
+xpbtailp_top pbtailp copy_gate pbtailmp vss sg13_lv_nmos w=4u l=1u
+xpbtailp_bot pbtailmp copy_gate vss vss sg13_lv_nmos w=0.5u l=40u
 * narrow input in moderate inversion, so its drain keeps 0.2 V
 xpbinp pbloadp topp pbtailp vss sg13_lv_nmos w=0.5u l=4u
 xpbrefp pbloadrp vrefp pbtailp vss sg13_lv_nmos w=0.5u l=4u
@@ -91,8 +102,8 @@ xpboutp pbo pbloadrp vdd vdd sg13_lv_pmos w=4u l=1u
 xpbfolddp pbfoldp pbfoldp vss vss sg13_lv_nmos w=1u l=4u
 xpbfoldop pbo pbfoldp vss vss sg13_lv_nmos w=1u l=4u
 xpbcompp pbo vss cap_cmim w=8u l=8u
-xpbtailn_top pbtailn vrefn_gate pbtailmn vss sg13_lv_nmos w=4u l=1u
-xpbtailn_bot pbtailmn vrefn_gate vss vss sg13_lv_nmos w=0.5u l=40u
+xpbtailn_top pbtailn copy_gate pbtailmn vss sg13_lv_nmos w=4u l=1u
+xpbtailn_bot pbtailmn copy_gate vss vss sg13_lv_nmos w=0.5u l=40u
 xpbinn pbloadn topn pbtailn vss sg13_lv_nmos w=0.5u l=4u
 xpbrefn pbloadrn vrefp pbtailn vss sg13_lv_nmos w=0.5u l=4u
 xpbloadn pbloadn pbloadn vdd vdd sg13_lv_pmos w=4u l=1u
@@ -115,15 +126,11 @@ xcmrefb cmo vcm cmtailb cmtailb sg13_lv_pmos w=4u l=2u
 * half of each controlled sink, so the loop gain stays low enough for its second pole
 xcmdiode cmo cmo vss vss sg13_lv_nmos w=3u l=5u
 
-* Sleep detector
-* xdetect copies about I/4 from vbp only while the bias ramps. Once detect is high it sits in
-* triode and passes nothing but the leakage of xdetect_pull.
-xdetect detect vbp vdd vdd sg13_lv_pmos w=0.3u l=2u
-* Held off, so it pulls detect down by leakage alone and draws no bias current. 1u/1u leaks about
-* 10 pA at slow_cold, over ten times the gate current of xasleep_p and the leakage of xdetect.
-xdetect_pull detect vss vss vss sg13_lv_nmos w=1u l=1u
-xasleep_n asleep detect vss vss sg13_lv_nmos w=0.15u l=0.13u
-xasleep_p asleep detect vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* Sleep lines
+* en is a logic level from the kit's buffer that also enables the bias, so the pins close as vbp
+* goes to vdd and open as the bias loop starts.
+xasleep_n asleep en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xasleep_p asleep en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xawake_n awake asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 * l=0.3u leaks three times less than the minimum while asleep is high
 xawake_p awake asleep vdd vdd sg13_lv_pmos w=0.15u l=0.3u
@@ -132,6 +139,8 @@ xawake_p awake asleep vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 * Minimum size, since they only hold leakage. With vbp at vdd, a node between off devices is set by
 * femtoamps at slow_cold and stops the operating point of the whole chip, so each is held at a rail.
 xpin_vbn vbn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_copy_gate copy_gate asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpin_copy_mid copy_mid asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_vrefn_gate vrefn_gate asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_vrefn vrefn asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpin_cmo cmo asleep vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -187,7 +196,6 @@ xwcmo cmo vss cparasitic c=5f
 xwvbp vbp vss cparasitic c=10f
 xwvbn vbn vss cparasitic c=5f
 xwvbtop vbtop vss cparasitic c=5f
-xwdetect detect vss cparasitic c=2f
 xwasleep asleep vss cparasitic c=10f
 xwawake awake vss cparasitic c=10f
 

@@ -27,7 +27,17 @@ CORNERS = {
     "typ": ("mos_tt", "res_typ", "cap_typ", 27, 1.2),
     "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", 0, 1.14),
     "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", 70, 1.32),
+    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", 0, 1.14),
+    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", 70, 1.32),
 }
+
+# output common mode of ota_gain at each corner, the bar on vds - vdss, and how far below vrefn the
+# NMOS booster holds the folding node
+OUTPUT_CM = {"typ": 0.40, "slow_cold": 0.41, "fast_hot": 0.39, "ss_bcs": 0.41, "ff_wcs": 0.39}
+CASCODE_MARGIN = 0.05
+BOOSTER_OFFSET = 0.007
+VREFN_TOP = "w=120u l=1u ng=12"
+VREFN_BOTTOM_LENGTHS = (10, 12.5, 15, 17.5, 20)
 
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
@@ -185,21 +195,71 @@ def sinks_and_sources(folder):
 
 
 def references(folder):
-    print("Booster references (self-cascodes on I/4)")
+    print("PMOS booster reference and NMOS copies (self-cascodes on I/4)")
     for code in CODES:
         quarter = dac_current(code) / 4
         body = (
             f"vdd vdd 0 1.2\n"
             f"in vdd g {quarter}\nxt g g r 0 sg13_lv_nmos w=4u l=1u\nxb r g 0 0 sg13_lv_nmos w=0.5u l=20u\n"
             f"ip h 0 {quarter}\nxpt h h q vdd sg13_lv_pmos w=8u l=1u\nxpb q h vdd vdd sg13_lv_pmos w=1u l=10u\n"
-            ".control\nop\nprint v(r) 1.2-v(q) v(g)\n.endc"
+            ".control\nop\nprint 1.2-v(q) v(g)\n.endc"
         )
         values = run_spice(body, folder)
-        vrefn, vrefp, gate = list(values.values())[:3]
-        print(
-            f"  code {code:2d}: vrefn = {vrefn:.3f} V above vss, vrefp = {vrefp:.3f} V below vdd, "
-            f"gate {gate:.3f} V"
-        )
+        vrefp, gate = list(values.values())[:2]
+        print(f"  code {code:2d}: vrefp = {vrefp:.3f} V below vdd, copy gate {gate:.3f} V")
+
+
+def vrefn_reference(folder):
+    """Bottom length of the vrefn self-cascode, fed from vbp through the real bias cell at each corner."""
+    print(f"vrefn self-cascode on its own I/4 from vbtop, top {VREFN_TOP}, bottom 3u wide")
+    print(f"  NMOS cascode margin at code 31 less {CASCODE_MARGIN * 1e3:.0f} mV, and sink margin at code 0 (mV)")
+    shutil.copy(ROOT / "cells" / "bias.spice", folder / "bias.spice")
+    scores = {length: [] for length in VREFN_BOTTOM_LENGTHS}
+    for corner in OUTPUT_CM:
+        supply = CORNERS[corner][4]
+        for code in (0, 31):
+            bits = "".join(f"vc{k} c{k} 0 {supply * ((code >> k) & 1)}\n" for k in range(5))
+            branches = "".join(
+                f"xf{k} g{k} vbtop vdd vdd sg13_lv_pmos w=6u l=5u\n"
+                f"xt{k} g{k} g{k} r{k} 0 sg13_lv_nmos {VREFN_TOP}\n"
+                f"xb{k} r{k} g{k} 0 0 sg13_lv_nmos w=3u l={length}u\n"
+                for k, length in enumerate(VREFN_BOTTOM_LENGTHS)
+            )
+
+            # vbtop as in the cell, through the copy self-cascode
+            top_bias = (
+                "xm2 cg vbp vdd vdd sg13_lv_pmos w=1.5u l=10u\n"
+                "xct cg cg cm 0 sg13_lv_nmos w=4u l=1u\nxcb cm cg 0 0 sg13_lv_nmos w=0.5u l=20u\n"
+                "xm3t vbtop cg m3 0 sg13_lv_nmos w=4u l=1u\nxm3b m3 cg 0 0 sg13_lv_nmos w=0.5u l=20u\n"
+                "xmbp vbtop vbtop vdd vdd sg13_lv_pmos w=6u l=5u\n"
+            )
+
+            # cascode at the top sources' 0.75 I, sink unit at I/4
+            probes = (
+                "xfc c vbp vdd vdd sg13_lv_pmos w=4.5u l=10u ng=3\nxc c c 0 0 sg13_lv_nmos w=8u l=1u\n"
+                "xfs s vbp vdd vdd sg13_lv_pmos w=1.5u l=10u\nxs s s 0 0 sg13_lv_nmos w=3u l=10u\n"
+            )
+            reads = " ".join(f"v(r{k})" for k in range(len(VREFN_BOTTOM_LENGTHS)))
+            body = (
+                f".include bias.spice\nvdd vdd 0 {supply}\nven en 0 {supply}\n{bits}"
+                "xbias vbp en c0 c1 c2 c3 c4 vdd 0 bias\n"
+                + top_bias + branches + probes
+                + f".control\nop\nprint @n.xc.nsg13_lv_nmos[vdss] @n.xs.nsg13_lv_nmos[vdss] {reads}\n.endc"
+            )
+            values = list(run_spice(body, folder, corner).values())
+            cascode, sink, levels = values[0], values[1], values[2:]
+            line = f"  {corner:9s} code {code:2d}:"
+            for length, level in zip(VREFN_BOTTOM_LENGTHS, levels):
+                fold = level - BOOSTER_OFFSET
+                if code == 31:
+                    margin = OUTPUT_CM[corner] - fold - cascode - CASCODE_MARGIN
+                else:
+                    margin = fold - sink
+                scores[length].append(margin)
+                line += f"  l={length}u {level * 1e3:4.0f} mV ({margin * 1e3:+4.0f})"
+            print(line)
+    best = max(VREFN_BOTTOM_LENGTHS, key=lambda length: min(scores[length]))
+    print(f"  take l = {best}u: the smaller of the two margins is at least {min(scores[best]) * 1e3:.0f} mV")
 
 
 def boosters(folder):
@@ -226,12 +286,12 @@ xdiode vbp vbp vdd vdd sg13_lv_pmos w=6u l=10u
 vcm vcm 0 0.4
 vip ip vcm dc 0 ac 0.5
 vin in vcm dc 0 ac -0.5
-xin ip in op on vcm c1 c1 vbp n1 n1 p1 p1 vdd 0 ota
+xin ip in op on vcm c1 c1 vbp n1 n1 p1 p1 vdd vdd 0 ota
 vop op vcm 0
 von on vcm 0
 vip2 ip2 vcm 0
 vin2 in2 vcm 0
-xout ip2 in2 op2 on2 vcm c2 c2 vbp n2 n2 p2 p2 vdd 0 ota
+xout ip2 in2 op2 on2 vcm c2 c2 vbp n2 n2 p2 p2 vdd vdd 0 ota
 vop2 op2 vcm dc 0 ac 0.5
 von2 on2 vcm dc 0 ac -0.5
 .control
@@ -280,7 +340,7 @@ def current_budget(ota_current):
     branches = {
         "tails": 2 * TAIL_RATIO,
         "top sources": 2 * TOP_RATIO,
-        "reference branches": 4 * 0.25,
+        "reference branches": 5 * 0.25,
         "CMFB tails": 2 * 0.25,
         "NMOS-cascode boosters": 2 * 0.125,
         "PMOS-cascode boosters": 2 * 0.25,
@@ -313,36 +373,8 @@ def leakages(folder, corner, devices):
     return values[: len(devices)]
 
 
-def gate_current(folder, corner, width, length):
-    """Gate current of a PMOS held on with its gate at vss and the rest at vdd."""
-    body = (
-        "vdd vdd 0 {vdd}\nvg g 0 0\n"
-        f"xm vdd g vdd vdd sg13_lv_pmos w={width}u l={length}u\n"
-        ".control\nop\nlet ig = abs(i(vg))\nprint ig\n.endc"
-    )
-    return run_spice(body, folder, corner)["ig"]
-
-
 def sleep_devices(folder):
-    print("Sleep detector and pins")
-    leg = (0.3 / 2) / (6 / 10)
-    print(f"  xdetect 0.3u/2u against the 6u/10u diode carries {leg:.2f} I while vbp ramps")
-
-    # weigh the pull-down against what charges detect asleep
-    for corner in ("slow_cold", "fast_hot"):
-        supply = CORNERS[corner][4]
-        pull, detect = leakages(folder, corner, [("n", 1, 1, 0, supply), ("p", 0.3, 2, 0, supply)])
-        gate = gate_current(folder, corner, 0.15, 0.13)
-        print(
-            f"  {corner}: xdetect_pull 1u/1u leaks {pull * 1e12:.2f} pA against {detect * 1e12:.3f} pA of "
-            f"xdetect and {gate * 1e12:.2f} pA of gate current, {pull / (detect + gate):.0f} times"
-        )
-    carried = dac_current(0) * leg
-    print(
-        f"  awake at code 0 xdetect can carry {carried * 1e9:.0f} nA, "
-        f"{carried / pull:.0f} times xdetect_pull at fast_hot"
-    )
-
+    print("Sleep pins")
     # compare output pins to vss and returned to awake, at 0.4 V and 0.5 V
     supply = CORNERS["fast_hot"][4]
     low, high = leakages(folder, "fast_hot", [("n", 0.15, 0.13, 0, 0.4), ("n", 0.15, 0.13, 0, 0.5)])
@@ -370,6 +402,7 @@ def main():
         input_pair(folder)
         sinks_and_sources(folder)
         references(folder)
+        vrefn_reference(folder)
         boosters(folder)
         c_in, c_out, ota_current = pin_capacitance(folder)
         biquad_capacitors(c_in, c_out)

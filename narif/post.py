@@ -89,6 +89,9 @@ def cal(folder):
     }
 
 
+MARGINS = {"casn": ("casnp", "casnn"), "casp": ("caspp", "caspn"), "sink": ("sinkp", "sinkn")}
+
+
 def ota_gain(folder):
     gains = {}
     for code in CODES:
@@ -96,10 +99,23 @@ def ota_gain(folder):
             folder / f"ota_gain_c{code:02d}.txt", 2, complex_values=True
         )
         gains[code] = (20 * np.log10(abs(voltage_gain[0])), abs(transconductance[0]) * 1e6)
-    return {
-        "gain_db": min(gain for gain, _ in gains.values()),
+
+    # saturation margins and gain at the chosen code
+    margins = read_pairs(folder / "ota_gain_margins.txt")
+    freq, (voltage_gain, _) = read_table(folder / "ota_gain_code.txt", 2, complex_values=True)
+    figures = {
+        "gain_db": min(min(gain for gain, _ in gains.values()), 20 * np.log10(abs(voltage_gain[0]))),
         "gm_us": gains[13][1],
     }
+    for group, devices in MARGINS.items():
+        missing = [device for device in devices if device not in margins]
+        if missing:
+            raise MeasureError(f"ota_gain_margins.txt: no margin for {', '.join(missing)}")
+        figures[f"{group}_margin_mv"] = min(margins[device] for device in devices)
+    if "code" not in margins:
+        raise MeasureError("ota_gain_margins.txt: the code is missing")
+    figures["margin_code"] = margins["code"]
+    return figures
 
 
 def stab(folder):
@@ -130,13 +146,51 @@ def settling_by_event(folder, events_file, prefix, tolerance):
 
 def startup(folder):
     times = settling_by_event(folder, "startup_events.txt", "startup", 0.02)
-    return {"settle_us": max(times.values())}
+    output = settling_by_event(folder, "startup_events.txt", "startup_out", 0.01)
+    figures = {"settle_us": max(times.values()), "out_settle_us": max(output.values())}
+    figures.update({f"settle_{name}_us": value for name, value in times.items()})
+    figures.update({f"out_settle_{name}_us": value for name, value in output.items()})
+    return figures
+
+
+def falling_edge(time, value, level):
+    """Time of the last crossing of level from above, interpolated."""
+    above = value >= level
+    edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if edges.size == 0:
+        return None
+    k = edges[-1]
+    return float(time[k] + (time[k + 1] - time[k]) * (value[k] - level) / (value[k] - value[k + 1]))
+
+
+def sleep_entry(time, enable, asleep, vdd):
+    """Time from the last fall of the enable to the first rise of asleep within 10% of vdd."""
+    start = falling_edge(time, enable, vdd / 2)
+    if start is None:
+        raise MeasureError("sleep entry: the enable never falls")
+    level = 0.9 * vdd
+    before = np.nonzero(time <= start)[0][-1]
+    if asleep[before] >= level:
+        raise MeasureError("sleep entry: asleep is at its rail before the enable falls")
+    after = np.nonzero((time > start) & (asleep >= level))[0]
+    if after.size == 0:
+        raise MeasureError("sleep entry: asleep never reaches its rail after the enable falls")
+    k = after[0]
+
+    # interpolate the crossing, never before the edge
+    step = (level - asleep[k - 1]) / (asleep[k] - asleep[k - 1])
+    crossing = time[k - 1] + (time[k] - time[k - 1]) * step
+    return float(max(crossing - start, 0.0))
 
 
 def wake(folder):
     times = settling_by_event(folder, "wake_events.txt", "wake", 0.01)
     figures = {"settle_us": max(times.values())}
     figures.update({f"settle_{name}_us": value for name, value in times.items()})
+
+    # sleep entry of the output integrator in the calibrating run
+    time, (enable, asleep) = read_table(folder / "wake_sleep.txt", 2)
+    figures["sleep_entry_ns"] = sleep_entry(time, enable, asleep, supply_voltage()) * 1e9
     return figures
 
 

@@ -1,14 +1,14 @@
 * Narif biquad
-.subckt biquad inp inn outp outn vcm vbp cm1o cm1c cm2o cm2c vdd vss
+.subckt biquad inp inn outp outn vcm vbp cm1o cm1c cm2o cm2c en vdd vss
 
 * node 1: input, damping and feedback transconductors
 * Gq and Gfb take their inputs crossed, so they subtract.
-Xgin inp inn n1p n1n vcm cm1o cm1c vbp nb_in nb_in pb_in pb_in vdd vss ota
-Xgq n1n n1p n1p n1n vcm cm1o cm1c vbp nb_q nb_q pb_q pb_q vdd vss ota
-Xgfb outn outp n1p n1n vcm cm1o cm1c vbp nb_fb nb_fb pb_fb pb_fb vdd vss ota
+Xgin inp inn n1p n1n vcm cm1o cm1c vbp nb_in nb_in pb_in pb_in en vdd vss ota
+Xgq n1n n1p n1p n1n vcm cm1o cm1c vbp nb_q nb_q pb_q pb_q en vdd vss ota
+Xgfb outn outp n1p n1n vcm cm1o cm1c vbp nb_fb nb_fb pb_fb pb_fb en vdd vss ota
 
 * node 2: output integrator
-Xg2 n1p n1n outp outn vcm cm2o cm2c vbp nb_2 nb_2 pb_2 pb_2 vdd vss ota
+Xg2 n1p n1n outp outn vcm cm2o cm2c vbp nb_2 nb_2 pb_2 pb_2 en vdd vss ota
 
 * node 1 capacitors, C1 = 10 pF per side
 * The floating capacitor is split in two halves with plates swapped, so each side sees the same

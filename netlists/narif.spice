@@ -3,7 +3,7 @@
 + code0 code1 code2 code3 code4 bias_en cal_en rep_rst chop strobe cmp vdd vss
 
 * filter and replica on one bias line
-Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 vdd vss biquad
+Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 bias_en_g vdd vss biquad
 Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g vdd vss replica
 Xbias vbp bias_en_g code0_g code1_g code2_g code3_g code4_g vdd vss bias
 Xcmp capp capn strobe_g decision vdd vss strongarm

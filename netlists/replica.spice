@@ -3,7 +3,7 @@
 
 * switches and ota
 Xsw cal_in cal_th vcm inp_ota inn_ota outp_ota outn_ota capp capn vbp vbp_rep chop rst en vdd vss repsw
-Xota inp_ota inn_ota outp_ota outn_ota vcm cm cm vbp_rep nb nb pb pb vdd vss ota
+Xota inp_ota inn_ota outp_ota outn_ota vcm cm cm vbp_rep nb nb pb pb en vdd vss ota
 
 * Crep, all on the capacitor side of the output chopper
 XCa capp capn cap_cmim w=39u l=39u

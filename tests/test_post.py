@@ -105,11 +105,20 @@ def test_cal_needs_the_supply(tmp_path, monkeypatch):
 # ota_gain
 
 
-def write_gain(folder, gains_db):
+MARGINS_MV = {"casnp": 71.0, "casnn": 69.5, "caspp": 430.0, "caspn": 431.0, "sinkp": 42.0, "sinkn": 43.0}
+
+
+def write_gain_table(path, gain_db):
     freq = np.logspace(-3, 3, 61)
+    gain = 10 ** (gain_db / 20) / (1 + 1j * freq / 0.5)
+    write_table(path, freq, gain, 4.44e-6 * (1 + 0 * freq) + 0j)
+
+
+def write_gain(folder, gains_db, chosen_db=80.0, margins=None):
     for code, gain_db in gains_db.items():
-        gain = 10 ** (gain_db / 20) / (1 + 1j * freq / 0.5)
-        write_table(folder / f"ota_gain_c{code:02d}.txt", freq, gain, 4.44e-6 * (1 + 0 * freq) + 0j)
+        write_gain_table(folder / f"ota_gain_c{code:02d}.txt", gain_db)
+    write_gain_table(folder / "ota_gain_code.txt", chosen_db)
+    write_pairs(folder / "ota_gain_margins.txt", {"code": 31, **(MARGINS_MV if margins is None else margins)})
 
 
 @pytest.mark.parametrize("order", [(62.0, 70.0, 75.0), (75.0, 70.0, 62.0)])
@@ -118,6 +127,40 @@ def test_ota_gain_takes_the_least(tmp_path, order):
     figures = post.ota_gain(tmp_path)
     assert figures["gain_db"] == pytest.approx(62.0, abs=0.01)
     assert figures["gm_us"] == pytest.approx(4.44, rel=1e-6)
+
+
+def test_ota_gain_includes_the_chosen_code(tmp_path):
+    write_gain(tmp_path, {0: 70.0, 13: 70.0, 31: 70.0}, chosen_db=55.0)
+    assert post.ota_gain(tmp_path)["gain_db"] == pytest.approx(55.0, abs=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ota_gain_margins_take_the_lower_side(tmp_path, swap):
+    margins = dict(MARGINS_MV)
+    if swap:
+        for a, b in (("casnp", "casnn"), ("caspp", "caspn"), ("sinkp", "sinkn")):
+            margins[a], margins[b] = margins[b], margins[a]
+    write_gain(tmp_path, {0: 70.0, 13: 70.0, 31: 70.0}, margins=margins)
+    figures = post.ota_gain(tmp_path)
+    assert figures["casn_margin_mv"] == pytest.approx(69.5)
+    assert figures["casp_margin_mv"] == pytest.approx(430.0)
+    assert figures["sink_margin_mv"] == pytest.approx(42.0)
+    assert figures["margin_code"] == 31
+
+
+def test_ota_gain_needs_every_margin(tmp_path):
+    margins = dict(MARGINS_MV)
+    del margins["caspn"]
+    write_gain(tmp_path, {0: 70.0, 13: 70.0, 31: 70.0}, margins=margins)
+    with pytest.raises(MeasureError, match="caspn"):
+        post.ota_gain(tmp_path)
+
+
+def test_ota_gain_needs_the_margin_record(tmp_path):
+    write_gain(tmp_path, {0: 70.0, 13: 70.0, 31: 70.0})
+    (tmp_path / "ota_gain_margins.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.ota_gain(tmp_path)
 
 
 def test_ota_gain_needs_every_code(tmp_path):
@@ -177,25 +220,107 @@ def test_startup_takes_the_slowest_event(tmp_path, slow):
     events = {"ramp1": 1e-6, "ramp100": 100e-6, "wake": 150e-6}
     for name, start in events.items():
         write_step(tmp_path / f"startup_{name}.txt", start, 2e-6 if name == slow else 0.5e-6)
+        write_step(tmp_path / f"startup_out_{name}.txt", start, 1e-6, final=0.05)
     write_pairs(tmp_path / "startup_events.txt", events)
-    assert post.startup(tmp_path)["settle_us"] == pytest.approx(2 * np.log(50), rel=5e-3)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(2 * np.log(50), rel=5e-3)
+    assert figures[f"settle_{slow}_us"] == pytest.approx(2 * np.log(50), rel=5e-3)
 
 
-def test_wake_uses_one_percent(tmp_path):
+@pytest.mark.parametrize("slow", ["ramp100", "wake"])
+def test_startup_output_uses_one_percent_and_the_slowest_event(tmp_path, slow):
+    events = {"ramp1": 1e-6, "ramp100": 100e-6, "wake": 150e-6}
+    for name, start in events.items():
+        write_step(tmp_path / f"startup_{name}.txt", start, 0.5e-6)
+        write_step(tmp_path / f"startup_out_{name}.txt", start, 3e-6 if name == slow else 1e-6,
+                   final=-0.05)
+    write_pairs(tmp_path / "startup_events.txt", events)
+    figures = post.startup(tmp_path)
+    assert figures["out_settle_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
+    assert figures[f"out_settle_{slow}_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
+    assert figures["settle_us"] == pytest.approx(0.5 * np.log(50), rel=5e-3)
+
+
+def test_startup_needs_the_output_record(tmp_path):
+    write_step(tmp_path / "startup_ramp1.txt", 1e-6, 0.5e-6)
+    write_pairs(tmp_path / "startup_events.txt", {"ramp1": 1e-6})
+    with pytest.raises(MeasureError, match="missing"):
+        post.startup(tmp_path)
+
+
+def write_sleep(path, fall=70e-6, rise=80e-6, delay=20e-9, tau=0.1e-6, vdd=1.2):
+    """bias_en falls at fall and returns at rise; asleep follows after delay with time constant tau."""
+    time = np.linspace(0, 120e-6, 120001)
+    enable = np.where((time < fall) | (time >= rise), vdd, 0.0)
+    since = time - fall - delay
+    asleep = np.where((since > 0) & (time < rise), vdd * (1 - np.exp(-np.maximum(since, 0) / tau)), 0.0)
+    write_table(path, time, enable, asleep)
+
+
+def test_wake_uses_one_percent(tmp_path, vdd):
     write_step(tmp_path / "wake_hot.txt", 5e-6, 1e-6, final=0.05)
     write_pairs(tmp_path / "wake_events.txt", {"hot": 5e-6})
+    write_sleep(tmp_path / "wake_sleep.txt")
     assert post.wake(tmp_path)["settle_us"] == pytest.approx(np.log(100), rel=5e-3)
 
 
 @pytest.mark.parametrize("slow", ["calibrated", "asleep"])
-def test_wake_reports_each_run_and_the_slower(tmp_path, slow):
+def test_wake_reports_each_run_and_the_slower(tmp_path, vdd, slow):
     events = {"calibrated": 80e-6, "asleep": 5e-6}
     for name, start in events.items():
         write_step(tmp_path / f"wake_{name}.txt", start, 3e-6 if name == slow else 1e-6, final=0.05)
     write_pairs(tmp_path / "wake_events.txt", events)
+    write_sleep(tmp_path / "wake_sleep.txt")
     figures = post.wake(tmp_path)
     assert figures["settle_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
     assert figures[f"settle_{slow}_us"] == pytest.approx(3 * np.log(100), rel=5e-3)
+
+
+@pytest.mark.parametrize("tau", [0.1e-6, 0.4e-6])
+def test_sleep_entry_known_time(tmp_path, vdd, tau):
+    write_step(tmp_path / "wake_calibrated.txt", 80e-6, 1e-6, final=0.05)
+    write_pairs(tmp_path / "wake_events.txt", {"calibrated": 80e-6})
+    write_sleep(tmp_path / "wake_sleep.txt", delay=50e-9, tau=tau)
+    expected = 50 + tau * 1e9 * np.log(10)
+    assert post.wake(tmp_path)["sleep_entry_ns"] == pytest.approx(expected, abs=2)
+
+
+def test_sleep_entry_takes_the_last_fall():
+    time = np.linspace(0, 100e-6, 100001)
+    enable = np.where((time < 20e-6) | ((time >= 30e-6) & (time < 70e-6)), 1.2, 0.0)
+    asleep = np.where(((time >= 20.1e-6) & (time < 30e-6)) | (time >= 70.3e-6), 1.2, 0.0)
+    assert post.sleep_entry(time, enable, asleep, 1.2) == pytest.approx(0.3e-6, abs=2e-9)
+
+
+def test_sleep_entry_fails_when_asleep_stays_low():
+    time = np.linspace(0, 100e-6, 1001)
+    enable = np.where(time < 70e-6, 1.2, 0.0)
+    asleep = np.where(time < 70e-6, 0.0, 0.5)
+    with pytest.raises(MeasureError, match="never reaches"):
+        post.sleep_entry(time, enable, asleep, 1.2)
+
+
+def test_sleep_entry_fails_on_a_rising_enable():
+    time = np.linspace(0, 100e-6, 1001)
+    enable = np.where(time < 70e-6, 0.0, 1.2)
+    asleep = np.where(time < 70e-6, 1.2, 0.0)
+    with pytest.raises(MeasureError, match="never falls"):
+        post.sleep_entry(time, enable, asleep, 1.2)
+
+
+def test_sleep_entry_fails_when_asleep_is_high_before_the_fall():
+    time = np.linspace(0, 100e-6, 1001)
+    enable = np.where(time < 70e-6, 1.2, 0.0)
+    asleep = np.full(time.size, 1.2)
+    with pytest.raises(MeasureError, match="before the enable falls"):
+        post.sleep_entry(time, enable, asleep, 1.2)
+
+
+def test_wake_needs_the_sleep_record(tmp_path, vdd):
+    write_step(tmp_path / "wake_calibrated.txt", 80e-6, 1e-6, final=0.05)
+    write_pairs(tmp_path / "wake_events.txt", {"calibrated": 80e-6})
+    with pytest.raises(MeasureError, match="missing"):
+        post.wake(tmp_path)
 
 
 # thd, noise, supply

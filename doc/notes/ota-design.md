@@ -4,9 +4,8 @@ The `ota` cell is a PMOS-input folded cascode. Each input device has its own tai
 resistor between the two sources degenerates the pair. The NMOS and PMOS cascodes of each side are
 regulated by their own boost amplifier, and a differential-difference pair holds the output common
 mode at `vcm`. Every current is a copy of the bias diode's current I on `vbp`, so with `vbp` at
-`vdd` the cell draws only leakage, and a detector on `vbp` then holds its internal nodes at the
-rails. `cells/size_ota.py` derives the sizes from the kit's typical models and prints the numbers
-behind them.
+`vdd` the cell draws only leakage, and its `en` port then holds its internal nodes at the rails.
+`cells/size_ota.py` derives the sizes from the kit's models and prints the numbers behind them.
 
 ## Signal path
 
@@ -15,9 +14,14 @@ uA at code 13). At that current the 44u/2u input devices sit in weak inversion w
 and the 108 kOhm resistor makes x = gm R/2 = 0.92. Gm is then gm/(2 (1 + x)) per side and follows
 x/(1 + x), so the trim spans 0.72 to 1.23 of its code-13 value.
 
-The folding nodes sit at `vrefn` (0.2 V above `vss`) and the PMOS cascode sources at `vrefp` (0.2 V
-below `vdd`). Both references are self-cascodes on I/4, so they follow the corners by a difference
-of two gate voltages. They still rise with the code, from 0.16 V at code 0 to 0.24 V at code 31.
+The folding nodes sit at `vrefn` and the PMOS cascode sources at `vrefp` (0.2 V below `vdd`). Both
+references are self-cascodes on I/4. The `vrefn` self-cascode has a moderate-inversion bottom under a
+wide weak-inversion top, so it moves little with the code: 0.15 to 0.18 V at typ, 0.13 to 0.15 V at
+slow_cold and 0.16 to 0.21 V at fast_hot over codes 0 to 31. That keeps the NMOS cascodes at least
+59 mV beyond saturation at code 31 and the sinks at least 12 mV at code 0 (see the note Cascode
+headroom at code 31). `vrefp` rises from 0.16 V at code 0 to 0.23 V at code 31, and the PMOS cascodes
+keep more than 0.3 V. A second self-cascode with a strong-inversion bottom is the mirror reference
+(`copy_gate`) for the NMOS copies that feed `vbtop`, `vrefp` and the PMOS-booster tails.
 
 Each sink has a fixed part (I, on `vbn`) and a part under common-mode control (0.5 I, on `cmc`). The
 top sources carry 0.75 I. Keeping the controlled part small keeps the CMFB loop gain low enough for
@@ -39,15 +43,12 @@ by nothing but leakage, a few femtoamperes at slow_cold. ngspice then finds no o
 the asleep chip (see the note Operating point of a powered-down transconductor). The cell therefore
 holds its internal nodes at a rail until bias current flows again.
 
-`xdetect` (0.3u/2u on `vbp`) copies about I/4 while the bias ramps. `xdetect_pull`, an NMOS held
-off, pulls `detect` down by its leakage alone (10 pA at slow_cold, 7 nA at fast_hot), which is 38
-times the leakage and gate current that reach `detect` at slow_cold. Two inverters turn `detect`
-into `asleep` and `awake`. Awake, `xdetect` sits in triode with `detect` at `vdd` and passes only
-that leakage, so the detector draws no bias current in either state.
+The port `en` is the buffered `bias_en` (`cal_en` in the replica), a logic level that is high while
+the cell runs. One inverter turns it into `asleep` and a second into `awake`, which drive the pins.
 
 | rail | nodes | switch |
 |---|---|---|
-| `vss` | `vbn`, `vrefn_gate`, `vrefn`, `cmo`, `nbo`, `ncg_n`, `tailp`, `tailn`, `foldp`, `foldn`, `cmtaila`, `cmtailb`, `nbtailp`, `nbtailn`, `nbmirp`, `nbmirn`, `pbfoldp`, `pbfoldn` | NMOS 0.15u/0.13u, gate on `asleep` |
+| `vss` | `vbn`, `copy_gate`, `copy_mid`, `vrefn_gate`, `vrefn`, `cmo`, `nbo`, `ncg_n`, `tailp`, `tailn`, `foldp`, `foldn`, `cmtaila`, `cmtailb`, `nbtailp`, `nbtailn`, `nbmirp`, `nbmirn`, `pbfoldp`, `pbfoldn` | NMOS 0.15u/0.13u, gate on `asleep` |
 | `vss` through `awake` | `outp`, `outn` | NMOS 0.15u/0.13u, gate on `asleep`, source on `awake` |
 | `vdd` | `vrefp_gate`, `vrefp`, `mb4`, `pbo`, `pcg_n`, `topp`, `topn`, `pbtailp`, `pbtailn`, `pbtailmp`, `pbtailmn`, `pbloadp`, `pbloadn`, `pbloadrp`, `pbloadrn` | PMOS 0.15u/0.3u, gate on `awake` |
 
@@ -61,37 +62,35 @@ their source, and at fast_hot each one leaks 0.03 pA and conducts 0.3 pS. A swit
 0.17 nA and conducts 0.15 nS there, which took 0.26 dB off the DC gain. Every other switch sits on a
 node whose impedance is low or inside a loop, and its leakage moves no figure.
 
-The bias holds `vbp` at `vdd` until its loop runs and then brings it down within about 0.3 us. The
-switches open 220 to 690 ns after the enable edge (fast_hot at code 31 to slow_cold at code 0), once
-`vbp` has covered 72 to 98 % of that swing and well before the bias current settles. The state they
-leave has both cascodes off and the common-mode control at `vss`, so every loop starts in the
-direction of its final state. From sleep the filter settles in 13.04 us at typ, against 12.98 us for
-the cell without switches in the same testbench.
+When `bias_en` falls, the pins close within about 1 ns of the enable edge at every corner, while
+the bias pulls `vbp` to `vdd`. At wake they open with the edge, and the bias holds `vbp` at `vdd`
+for about 0.3 us more until its loop runs. The nodes keep their rail levels on their own capacitance
+for that time. The state they leave has both cascodes off and the common-mode control at `vss`, so
+every loop starts in the direction of its final state. The note Sleep entry from a logic level has
+the runs.
 
-Going to sleep is slower. `xdetect_pull` discharges `detect` only by leakage, so the switches close
-0.47 us after the bias stops at fast_hot, 11 us at typ and 290 us at slow_cold. Until then the nodes
-drift as they did before, which affects neither the filter nor the operating point of a chip that
-starts asleep.
-
-Asleep the cell draws 0.07, 0.82 and 14.5 nA at slow_cold, typ and fast_hot (11.7 nA at fast_hot
-without the switches).
+Asleep the cell draws 0.08, 0.89 and 15.3 nA at slow_cold, typ and fast_hot. About 0.7 nA of that
+at fast_hot is `xmb5`, whose gate sits on `vbtop`, and 3 nA are the switches.
 
 ## Results
 
 All figures are from the schematic with the real `bias` cell, run with `signoff sim
-signoff/narif.toml BENCH --corner CORNER`.
+signoff/narif.toml BENCH --corner CORNER -j 1` on the cell with `en` and the `vrefn` self-cascode of
+its own. The note Cascode headroom at code 31 has the crossings.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| DC gain, code 0 / 13 / 31 (dB) | 79.5 / 79.4 / 78.3 | 83.3 / 82.0 / 80.3 | 73.0 / 73.0 / 65.1 |
+| DC gain, code 0 / 13 / 31 (dB) | 79.4 / 79.1 / 77.9 | 83.0 / 81.6 / 79.8 | 72.7 / 73.9 / 74.0 |
 | Gm per side at code 13 (uS) | 4.42 | 3.99 | 4.90 |
-| CMFB phase margin, worst code (deg) | 67.8 | 72.9 | 61.9 |
-| NMOS boost phase margin, worst code (deg) | 79.4 | 80.9 | 79.2 |
+| NMOS cascode vds - vdss at code 31 (mV) | 116 | 170 | 59 |
+| CMFB phase margin, worst code (deg) | 69.2 | 74.4 | 63.2 |
+| NMOS boost phase margin, worst code (deg) | 79.7 | 81.1 | 78.1 |
 | PMOS boost phase margin, worst code (deg) | 74.9 | 76.9 | 72.6 |
 
-The scratch decks in `build/work/ota` gave the remaining figures. Noise is input-referred for the
-biquad from 100 Hz to 100 kHz at the code that puts its corner near 100 kHz. THD is that of one
-transconductor with 100 mVpp differential input and its outputs held at `vcm`.
+The scratch decks in `build/work/ota` gave the remaining figures, on the cell as it was before the
+`en` port and the `vrefn` self-cascode. Noise is input-referred for the biquad from 100 Hz to 100 kHz
+at the code that puts its corner near 100 kHz. THD is that of one transconductor with 100 mVpp
+differential input and its outputs held at `vcm`.
 
 | figure | typ, code 13 | slow_cold, code 30 | fast_hot, code 3 |
 |---|---|---|---|
@@ -101,7 +100,9 @@ transconductor with 100 mVpp differential input and its outputs held at `vcm`.
 | noise, flicker part (uVrms) | 37.3 | 42.8 | 34.6 |
 | THD of one transconductor (dB) | -44.8 | -49.5 | -42.6 |
 
-At typ the cell draws 2.36, 4.29 and 6.95 uA at codes 0, 13 and 31, and loads `vbp` with 1.4 pF.
+At typ the cell draws 4.50 uA at code 13 (`cells/size_ota.py`). Before the `vrefn` feed was added it
+drew 2.36, 4.29 and 6.95 uA at codes 0, 13 and 31 and loaded `vbp` with 1.4 pF. The `vrefn` feed adds
+0.25 I and one 6u/5u gate on `vbtop`, and leaves the load on `vbp` alone.
 
 ## Trim range
 
@@ -129,6 +130,6 @@ the boost loop gain toward 0 dB, with the phase near zero. In the filter the nod
 | item | state |
 |---|---|
 | flicker part of the noise | 35 to 43 uVrms against the 30 uVrms budget. The top sources and the sinks give most of it. The 150 uVrms limit holds. |
-| NMOS cascode at fast_hot, code 31 | `vrefn` rises to 0.31 V and the output common mode falls to 0.38 V, leaving the cascode in triode. The gain drops to 65.1 dB there. The search puts fast_hot near code 3. |
-| output common mode | 0.38 V at fast_hot and 0.41 V at slow_cold, because the NMOS sinks' drain-induced barrier lowering moves the sink balance. |
-| spare codes at slow_cold | about two, where the plan asked for four |
+| sinks at code 0 | 12 to 20 mV of vds - vdss at code 0 on the fast and slow corners, 26 mV at fast_hot and code 4, where the search lands. The gain at code 0 moved by less than 0.5 dB. |
+| output common mode | 0.39 V at fast_hot and 0.41 V at slow_cold, because the NMOS sinks' drain-induced barrier lowering moves the sink balance. |
+| spare codes | about two at slow_cold, where the plan asked for four. At ff with wcs passives the search ends at code 31 (101.92 kHz). |

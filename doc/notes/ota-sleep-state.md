@@ -36,6 +36,9 @@ Power-down. Asleep at slow_cold, 1 pA into a node of the cell moves `mb3` by 18 
 `detect` by 7 mV, and every other node by less than 0.01 uV. The same test on the old cell gave no
 repeatable answer, because its operating point came from the transient.
 
+The detector was later replaced by the logic-level port `en` (see the note Sleep entry from a logic
+level). The pins and their rails are unchanged.
+
 ## Runs
 
 The deck holds one transconductor with `vbp` at `vdd`, inputs and `vcm` at 0.4 V and 1 pF on each
