@@ -18,12 +18,15 @@ xeni_n eni enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xeni_p eni enb vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * Straight phase, NOR(chop, s1)
+* Each NOR also pulls its stack node to vss while the rail-side PMOS is off. Only leakage would
+* set that node otherwise, and at slow_cold that leaves the held state without an operating point.
 * The feedback is taken after both gate drivers, so the cross phase starts only when the straight
 * switches are off and the four capacitor nodes are never shorted.
 xx0_na x0 chop vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx0_nb x0 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx0_pa x0_m chop vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 xx0_pb x0 s1 x0_m vdd sg13_lv_pmos w=1.2u l=0.3u
+xx0_nm x0_m chop vss vss sg13_lv_nmos w=0.15u l=0.3u
 xx0b_n x0b x0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx0b_p x0b x0 vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xs0_n s0 x0b vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -34,6 +37,7 @@ xx1_na x1 chopb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx1_nb x1 s0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx1_pa x1_m chopb vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 xx1_pb x1 s0 x1_m vdd sg13_lv_pmos w=1.2u l=0.3u
+xx1_nm x1_m chopb vss vss sg13_lv_nmos w=0.15u l=0.3u
 xx1b_n x1b x1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xx1b_p x1b x1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xs1_n s1 x1b vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -60,6 +64,7 @@ xcp_na cp s1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcp_nb cp rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcp_pa cp_m s1 vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 xcp_pb cp rst cp_m vdd sg13_lv_pmos w=1.2u l=0.3u
+xcp_nm cp_m s1 vss vss sg13_lv_nmos w=0.15u l=0.3u
 xc_n c cp vss vss sg13_lv_nmos w=0.15u l=0.13u
 xc_p c cp vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
@@ -68,6 +73,7 @@ xdp_na dp s0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdp_nb dp rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdp_pa dp_m s0 vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 xdp_pb dp rst dp_m vdd sg13_lv_pmos w=1.2u l=0.3u
+xdp_nm dp_m s0 vss vss sg13_lv_nmos w=0.15u l=0.3u
 xd_n d dp vss vss sg13_lv_nmos w=0.15u l=0.13u
 xd_p d dp vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 

@@ -69,6 +69,16 @@ def main():
     per_gate = 0.5 * (0.15 * LEAK_N_PER_UM + 0.6 * LEAK_P_PER_UM)
     print(f"  {gates} gates at {per_gate * 1e9:.2f} nA: {gates * per_gate * 1e9:.1f} nA")
 
+    # Held, two NOR stacks sit at vss under an off 1.2u PMOS and two at vdd over an off holder
+    print("Stack node holders, held state at fast_hot")
+    stacks_low = 2 * 1.2 * LEAK_P_PER_UM
+    stacks_high = 2 * 0.15 * LEAK_N_PER_UM
+    print(f"  PMOS over held nodes {stacks_low * 1e9:.2f} nA, holders off {stacks_high * 1e9:.2f} nA "
+          f"(l=0.13u figure, so an upper bound for l=0.3u)")
+    print(f"  {(stacks_low + stacks_high) * 1e9:.1f} nA estimated, against the 1 uA power-down limit "
+          f"of the chip")
+    print("  repsw_charge measures 4.8 nA more at ff_wcs, so the PMOS figure above is low")
+
 
 if __name__ == "__main__":
     main()

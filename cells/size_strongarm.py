@@ -12,6 +12,7 @@ COX = 12e-15                # F/um2
 TAIL_CURRENT = 7.0e-6       # A, tail switch at full gate drive
 GM_OVER_ID = 16.7           # 1/V, input device at half the tail current
 VT_P = 0.40                 # V
+EDGE_C_PER_UM = 1.0e-15     # F/um, overlap and source junction of an off PMOS, estimate
 
 # Replica
 RAMP = 0.142                # V, differential ramp at the decision
@@ -55,6 +56,21 @@ def main():
     rise = 2 * c_gate * 0.4 / TAIL_CURRENT
     print(f"  tail rise under {rise * 1e9:.0f} ns at {TAIL_CURRENT * 1e6:.0f} uA, "
           f"against 1 us for a decision")
+
+    # The tail starts from vss, so it first charges the off pair's overlap and junctions
+    print("Tail reset")
+    c_tail_off = 2 * width * EDGE_C_PER_UM + 2e-15
+    lead = c_tail_off * (0.45 + VT_P) / TAIL_CURRENT
+    print(f"  about {c_tail_off * 1e15:.0f} fF on the tail before the pair turns on, "
+          f"{lead * 1e9:.1f} ns more per decision")
+
+    # pp and pn dip below vss at the strobe, where their resets conduct in weak inversion
+    print("pp and pn resets")
+    for w, l in ((0.15, 0.13), (0.15, 4.0)):
+        sigma = AVT_N / np.sqrt(w * l)
+        charge = COX * w * l * (1.2 - 0.45) / 2
+        print(f"  {w}u/{l}u: W/L {w / l:.3f}, threshold sigma {sigma * 1e3:.1f} mV, "
+              f"{charge * 1e15:.2f} fC onto each node at release")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 Device operating points behind the repsw and strongarm sizes
-.include corner.inc
 
 * Supplies
 vdd vdd 0 {vdd}

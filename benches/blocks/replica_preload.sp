@@ -1,6 +1,5 @@
 Replica preload, release and chop with the ota, over the trim codes
-* Run with --with cells/ota.spice --with cells/bias.spice --with netlists/replica.spice.
-.include corner.inc
+.include netlists/replica.spice
 
 .param code=13
 

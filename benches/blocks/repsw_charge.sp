@@ -1,6 +1,5 @@
 repsw preload charge, chop loss and leakage
-.include corner.inc
-.include replica_front.inc
+.include benches/blocks/replica_front.inc
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -35,33 +34,44 @@ xsaload0 sa_buf0 sa_out0 vdd 0 sg13g2_buf_1
 * Start as after a ramp that ended at the decision
 .ic v(capp)=0.472 v(capn)=0.472 v(capp0)=0.472 v(capn0)=0.472
 
-* Preload settling and charge injection
-.meas tran vd_before find par('v(capp)-v(capn)') at=2.49u
-.meas tran vd_after find par('v(capp)-v(capn)') at=3.4u
-.meas tran pre_settle_mv param='(vd_before + 0.144) * 1000'
-.meas tran pre_inject_mv param='(vd_after - vd_before) * 1000'
-.meas tran pre_error_mv param='(vd_after + 0.144) * 1000'
-
-* Chop loss in both directions
-.meas tran vd_chop1 find par('v(capp)-v(capn)') at=4.4u
-.meas tran vd_chop2 find par('v(capp)-v(capn)') at=5.4u
-.meas tran chop_up_mv param='(vd_chop1 - vd_after) * 1000'
-.meas tran chop_down_mv param='(vd_chop2 - vd_chop1) * 1000'
-.meas tran chop_loss_pct param='100 * (vd_chop1 - vd_after) / vd_after'
-.meas tran vd0_after find par('v(capp0)-v(capn0)') at=3.4u
-.meas tran vd0_chop1 find par('v(capp0)-v(capn0)') at=4.4u
-.meas tran chop_loss_switch_pct param='100 * (vd0_chop1 - vd0_after) / vd0_after'
-
-* Leakage with the replica off
-.meas tran idd_off_a_na avg par('-1e9 * i(vdut)') from=6.2u to=7u
-.meas tran ivbp_off_a_na avg par('1e9 * i(v.xfront.vvbp)') from=6.2u to=7u
-.meas tran idd_off_b_na avg par('-1e9 * i(vdut)') from=7.7u to=8.5u
-.meas tran ivbp_off_b_na avg par('1e9 * i(v.xfront.vvbp)') from=7.7u to=8.5u
-.meas tran vbp_on find v(vbp_rep) at=5.4u
-.meas tran vbp_rep_off find v(vbp_rep) at=6.9u
-
 .control
 set num_threads=1
 tran 1n 8.5u
+let vd = v(capp) - v(capn)
+let vd0 = v(capp0) - v(capn0)
+
+* Preload settling and charge injection
+meas tran vd_before find vd at=2.49u
+meas tran vd_after find vd at=3.4u
+let pre_settle_mv = (vd_before + 0.144) * 1000
+let pre_inject_mv = (vd_after - vd_before) * 1000
+let pre_error_mv = (vd_after + 0.144) * 1000
+echo "pre_settle_mv = $&pre_settle_mv"
+echo "pre_inject_mv = $&pre_inject_mv"
+echo "pre_error_mv = $&pre_error_mv"
+
+* Chop loss in both directions
+meas tran vd_chop1 find vd at=4.4u
+meas tran vd_chop2 find vd at=5.4u
+meas tran vd0_after find vd0 at=3.4u
+meas tran vd0_chop1 find vd0 at=4.4u
+let chop_up_mv = (vd_chop1 - vd_after) * 1000
+let chop_down_mv = (vd_chop2 - vd_chop1) * 1000
+let chop_loss_pct = 100 * (vd_chop1 - vd_after) / vd_after
+let chop_loss_switch_pct = 100 * (vd0_chop1 - vd0_after) / vd0_after
+echo "chop_up_mv = $&chop_up_mv"
+echo "chop_down_mv = $&chop_down_mv"
+echo "chop_loss_pct = $&chop_loss_pct"
+echo "chop_loss_switch_pct = $&chop_loss_switch_pct"
+
+* Leakage with the replica off
+let idd_na = -1e9 * i(vdut)
+let ivbp_na = 1e9 * i(v.xfront.vvbp)
+meas tran idd_off_a_na avg idd_na from=6.2u to=7u
+meas tran ivbp_off_a_na avg ivbp_na from=6.2u to=7u
+meas tran idd_off_b_na avg idd_na from=7.7u to=8.5u
+meas tran ivbp_off_b_na avg ivbp_na from=7.7u to=8.5u
+meas tran vbp_on find v(vbp_rep) at=5.4u
+meas tran vbp_rep_off find v(vbp_rep) at=6.9u
 .endc
 .end

@@ -1,5 +1,4 @@
 repsw switch on-resistance over the signal range
-.include corner.inc
 
 * Supplies and levels
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 strongarm decision time, kickback and idle current on Crep
-.include corner.inc
-.include replica_front.inc
+.include benches/blocks/replica_front.inc
 
 .param vin=0.45 dvm=1
 .param dv={dvm * 1m}

@@ -1,5 +1,4 @@
 strongarm idle current with clk low after a decision each way
-.include corner.inc
 
 * Supplies, one per comparator
 vdd vdd 0 {vdd}

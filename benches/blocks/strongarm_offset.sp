@@ -1,5 +1,4 @@
 strongarm input-referred offset, one mismatch sample
-.include corner.inc
 
 * Supplies
 vdd vdd 0 {vdd}

@@ -1,49 +1,55 @@
 # Block testbenches for repsw and strongarm
 
-These decks characterise the replica switches and the comparator on their own, outside signoff.
-Each is a plain ngspice deck that includes `corner.inc`, which `run.py` writes for the corner
-asked for. The runner also copies `replica_front.inc`, a fixture that places `repsw` between
-Crep (kit MIMs), the references behind their source impedances and estimated ota loads.
+These decks characterise the replica switches and the comparator on their own. Each is a plain
+ngspice deck that instantiates the cells by name and takes its supply from `{vdd}`, and
+`blocks.toml` lists it as a bench. The sign-off command supplies the models, the corner, the seed
+and the cells, and prints every `name = number` figure. `replica_front.inc` is a fixture that
+places `repsw` between Crep (kit MIMs), the references behind their source impedances and
+estimated ota loads.
 
-Run a deck at every corner, or at some of them:
-
-```
-python3 benches/blocks/run.py benches/blocks/strongarm_decide.sp
-python3 benches/blocks/run.py benches/blocks/repsw_charge.sp --corner fast_hot
-```
-
-Besides typ, slow_cold and fast_hot, the runner knows three crossings of the ranges:
-`fast_hot_low` (ff, 1.14 V, 70 C, passives bcs), `slow_cold_bcs` (ss, 1.14 V, 0 C, passives bcs)
-and `fast_hot_wcs` (ff, 1.32 V, 70 C, passives wcs).
-
-Each run has its own folder under `build/blocks/DECK/CORNER` (or `--out`), with its `run.log`.
-The runner prints every `name = value` figure and the CPU time, and marks a run FAILED when
-ngspice exits with an error, a measurement fails or a transient stops short. For a mismatch run,
-give seeds. The corner's MOS library is then taken with mismatch, and a summary of mean and sigma
-follows:
+Run one deck at one corner:
 
 ```
-python3 benches/blocks/run.py benches/blocks/strongarm_offset.sp --corner typ --seed 1 --seed 2
+signoff sim benches/blocks/blocks.toml strongarm_decide --corner typ -j 1 --out build/sim/strongarm_decide_typ
 ```
 
-`replica_preload.sp` needs the ota, the bias cell and the replica netlist as well:
+`blocks.toml` holds the three corners of the specification and three crossings of its ranges,
+and is run by hand, never in CI:
+
+| corner | process | supply | temperature | passives |
+|---|---|---|---|---|
+| `typ` | tt | 1.20 V | 27 C | typ |
+| `slow_cold` | ss | 1.14 V | 0 C | wcs |
+| `fast_hot` | ff | 1.32 V | 70 C | bcs |
+| `fast_hot_low` | ff | 1.14 V | 70 C | bcs |
+| `ss_bcs` | ss | 1.14 V | 0 C | bcs |
+| `ff_wcs` | ff | 1.32 V | 70 C | wcs |
+
+For the comparator's offset, ask for mismatch samples. Each sample is one run with its own fixed
+seed, and `signoff sim` prints the range and sigma of every figure over the samples:
 
 ```
-python3 benches/blocks/run.py benches/blocks/replica_preload.sp \
-    --with cells/ota.spice --with cells/bias.spice --with netlists/replica.spice
+signoff sim benches/blocks/blocks.toml strongarm_offset --corner typ --samples 20 -j 1 --out build/sim/strongarm_offset_typ
 ```
 
 ## Decks
 
-| deck | what it shows | main figures |
+| bench | what it shows | main figures |
 |---|---|---|
-| `repsw_ron.sp` | on-resistance of every switch over 0.35 to 0.6 V (vbp path over 0.65 to 0.9 V) | `r_*_max_kohm`, `vbp_rep_off_min_v` |
-| `repsw_charge.sp` | preload settling and charge injection at the end of rst, loss at each chop, leakage with en low | `pre_error_mv`, `chop_loss_pct`, `chop_loss_switch_pct`, `idd_off_*_na`, `ivbp_off_*_na` |
-| `strongarm_decide.sp` | decision for 1 mV either way on Crep at 0.35, 0.45 and 0.6 V, kickback, idle current | `tdec_1mv_max_ns`, `kick_against_max_uv`, `cm_kick_max_mv`, `wrong_decisions` |
-| `strongarm_idle.sp` | idle current with clk low, 100 us after a decision each way | `idle_high_na`, `idle_low_na` |
-| `strongarm_offset.sp` | input-referred offset of one mismatch sample by bisection | `offset_mv`, `sample_held` |
-| `device_points.sp` | operating points behind the sizing scripts | `tail_ua`, `input_gm_over_id`, `sa_cin_ground_ff` |
-| `replica_preload.sp` | one search bit with the ota at codes 4, 13 and 27 | `preload_error_code*_mv`, `chop_loss_code*_pct` |
+| `repsw_ron` | on-resistance of every switch over 0.35 to 0.6 V (vbp path over 0.65 to 0.9 V) | `r_*_max_kohm`, `vbp_rep_off_min_v` |
+| `repsw_charge` | preload settling and charge injection at the end of rst, loss at each chop, leakage with en low | `pre_error_mv`, `chop_loss_pct`, `chop_loss_switch_pct`, `idd_off_*_na`, `ivbp_off_*_na` |
+| `repsw_held` | 1 pA into each node in the held and asleep state, at both chop levels | `held_shift_max_mv_per_pa`, `held_weak_nodes` |
+| `replica_preload` | one search bit with the ota at codes 4, 13 and 27 | `preload_error_code*_mv`, `chop_loss_code*_pct` |
+| `strongarm_decide` | decision for 1 mV either way on Crep at 0.35, 0.45 and 0.6 V, kickback, idle current | `tdec_1mv_max_ns`, `kick_against_max_uv`, `cm_kick_max_mv`, `wrong_decisions` |
+| `strongarm_idle` | idle current with clk low, 100 us after a decision each way | `idle_high_na`, `idle_low_na` |
+| `strongarm_offset` | input-referred offset of one mismatch sample by bisection | `offset_mv`, `sample_held` |
+| `strongarm_held` | 1 pA into each node with clk low, inputs at 0 V and 0.4 V, out at either level | `held_shift_max_mv_per_pa`, `held_weak_nodes` |
+| `device_points` | operating points behind the sizing scripts | `tail_ua`, `input_gm_over_id`, `sa_cin_ground_ff` |
+
+A node counts as weak in the held decks when 1 pA moves it by more than 1 mV. A node that an on
+device ties to a rail or a driven node moves by microvolts, and one that only off devices touch
+moves by tens to hundreds of millivolts at slow_cold. In `repsw_held` the ota's sleep pins are
+two minimum NMOS on its outputs, as in the powered-down ota.
 
 A kick is counted until the comparator's latch nodes are 50 mV apart. After that point the
 regeneration holds the decision, and the larger kick that follows pushes Crep the way it was

@@ -32,11 +32,16 @@ order set by logic depth. In `replica_preload.sp` its preload error stayed under
 code and corner that ran, and the start error (preload plus release step) spread only 0.23 mV
 over the landing codes. The whole circuit calibrated with it at typ and fast_hot.
 
-With it, ngspice found no operating point for the whole circuit at slow_cold, held or asleep. Its
-new control gates added stack nodes that only leakage sets at 0 C (`x1_m`, `dp_m`, 45 and
-33 mV/pA), and `doc/notes/chip-slow-cold-op.md` has the rest. The earlier cell converges there,
-so it stays in place until those nodes have a defined level and the repair can be verified at
-every corner.
+With it, ngspice found no operating point for the whole circuit at slow_cold, held or asleep.
+Both versions had NOR stack nodes that only leakage set at 0 C (`x1_m`, `dp_m`, 45 and
+33 mV/pA), and `chip-slow-cold-op.md` has the rest.
+
+Those nodes are now held at a rail, and the repair was tried again on that cell, with the same
+holders. `repsw_held` then finds no weak node at slow_cold (largest shift 0.10 uV/pA, with `rstd`,
+the output gates and `hold` included), and `cal` lands at code 13 and 100.87 kHz at typ and at
+code 3 and 99.37 kHz at fast_hot. At slow_cold the first operating point of `cal`, at the start
+of the calibrating transient, fails gmin stepping, source stepping and the transient operating
+point, so the run gives no value. The cell with the closed output chopper stays in place.
 
 ## Status
 

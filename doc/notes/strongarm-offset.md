@@ -50,10 +50,12 @@ Mismatch contributions at typ, each with only that group mismatched (16 seeds):
 
 ## Runs
 
-`python3 benches/blocks/run.py benches/blocks/strongarm_offset.sp --corner typ --seed 1 ... --seed 30`
-gives 0.65 mV at typ. Seeds 1 to 12 give 0.59 mV at slow_cold and 0.67 mV at fast_hot.
-`strongarm_decide.sp` resolves 1 mV on Crep within 30 ns at every corner for inputs from 0.35 to
-0.6 V.
+The deck gave 0.65 mV at typ over seeds 1 to 30, and 0.59 mV at slow_cold and 0.67 mV at
+fast_hot over seeds 1 to 12, when a runner of its own still wrote the corner headers. It now runs
+with `signoff sim benches/blocks/blocks.toml strongarm_offset --corner CORNER --samples 20 -j 1`,
+whose samples take other seeds, and `strongarm-held-state.md` has the figures for the present cell.
+`strongarm_decide` resolves 1 mV on Crep within 40 ns at every corner and crossing for inputs
+from 0.35 to 0.6 V.
 
 The offset is still 1.4% of fc at 3 sigma. The input pair alone accounts for 1.0% at 40 um2 each,
 and about 90 um2 each would be needed to bring the pair to 0.7%. The common-mode kick onto Crep
