@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl cal test pytest signoff clean
 
-all: rtl $(VENV)/.done
+all: rtl $(VENV)/.done layout
 
 # python environment for sizing scripts, measurements and tests
 $(VENV)/.done: requirements.txt
@@ -44,6 +44,14 @@ build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.
 	  narif_cal build/logic/narif_cal_done.ic > $@.tmp
 	mv $@.tmp $@
 
+# transconductor layout, drawn with the kit's PCells by klayout.db
+.PHONY: layout
+layout: build/layout/ota.gds
+	$${PYTHON_EXE:-python3} layout/rules.py build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.py cells/ota.spice
+	$${PYTHON_EXE:-python3} layout/ota.py
+
 # calibrate at the typical corner and print the code and corner
 cal: all
 	signoff sim signoff/narif.toml cal --corner typ --samples 0 --out build/cal -j 1
@@ -51,6 +59,7 @@ cal: all
 # measurement tests, then every configuration, then what stays open
 test: all
 	$(PYTHON) -m pytest -q tests
+	$${PYTHON_EXE:-python3} layout/test_rules.py
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -183,20 +183,4 @@ xpin_pbloadn pbloadn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_pbloadrp pbloadrp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_pbloadrn pbloadrn awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 
-* Wire loads
-xwoutp outp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=10f
-xwfoldp foldp vss cparasitic c=5f
-xwfoldn foldn vss cparasitic c=5f
-xwtopp topp vss cparasitic c=5f
-xwtopn topn vss cparasitic c=5f
-xwtailp tailp vss cparasitic c=5f
-xwtailn tailn vss cparasitic c=5f
-xwcmo cmo vss cparasitic c=5f
-xwvbp vbp vss cparasitic c=10f
-xwvbn vbn vss cparasitic c=5f
-xwvbtop vbtop vss cparasitic c=5f
-xwasleep asleep vss cparasitic c=10f
-xwawake awake vss cparasitic c=10f
-
 .ends ota
