@@ -96,6 +96,40 @@ quoted here come from the schematic and name the run that made them; the README 
        10 pF per side, which keeps the 1:7.2 reference ratio.
      - ``cal`` (fc) and the project's row gm_per_side on ``ota_gain`` (Gm per side at code 13,
        4.22 to 4.66 uS at typ).
+   * - R3-1
+     - Each ota found that it was asleep from ``vbp`` through a detector whose node only leakage
+       pulled down. At typ the output integrator's ``asleep`` line was still at 65 uV 5 us after
+       bias_en fell, so the wake edge landed mid-transition, and at slow_cold the transition took
+       far longer.
+     - major
+     - The detector is gone. The ota has a port ``en`` fed by the bias_en buffer, and its sleep
+       lines follow that logic level. ``asleep`` of the output integrator reaches its rail 0.73,
+       1.05 and 0.53 ns after bias_en falls at typ, slow_cold and fast_hot (``signoff sim
+       signoff/narif.toml wake --corner CORNER``).
+     - ``wake`` (the project's row sleep_entry, at most 1 us, printed in ns) at every corner.
+   * - R3-2
+     - ``fc``, ``thd``, ``noise``, ``wake`` and ``wake_from_sleep`` gave no value at slow_cold,
+       held and asleep, because nodes of ``repsw`` and ``strongarm`` that only off devices touch
+       were set by femtoamps at 0 C.
+     - blocker
+     - Every such node gets a path to a rail through an on device in the held and asleep states.
+       In ``repsw`` each NOR stack node has an NMOS to vss while its rail-side PMOS is off. In
+       ``strongarm`` the latch stacks have PMOS holders to vdd, and the tail and the integrating
+       nodes go to vss while the clock is low, through long devices at the integrating nodes to
+       keep the offset. 1 pA into any node of either cell now moves it by at most 5 uV at the
+       three corners and the three crossings (``repsw_held`` and ``strongarm_held`` in the block
+       configuration), against 45 and 720 mV/pA before.
+     - Every row measured at slow_cold in ``signoff run``.
+   * - R3-3
+     - ``vrefn`` rose with the code to 0.31 V at ff and 70 C, so with wcs passives, where the
+       search lands near code 30, the NMOS cascodes kept about 0.07 V.
+     - major
+     - ``vrefn`` has its own self-cascode and rises only 25 mV (typ) to 52 mV (fast_hot) over the
+       trim range. At code 31 the NMOS cascodes keep at least 59 mV above the model's saturation
+       voltage at the three corners and the three crossings, and the PMOS cascodes at least
+       324 mV. At ff_wcs the search lands at code 31 (101.92 kHz) and ``thd`` gives -61.7 dB.
+     - ``ota_gain`` prints the margins at its code (``--at code=31``), and the crossings record
+       holds ``ota_gain``, ``cal`` and ``thd`` at ff_wcs.
    * - R3-4
      - Mismatch ran only at typ, where one code moves fc by about 1.8%. At fast_hot one code moves
        it by about 3.5% and the search lands near code 3, so a sample whose decision point sits

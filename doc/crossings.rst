@@ -1,0 +1,232 @@
+Crossings of the ranges
+=======================
+
+The corners of the specification pair slow transistors with cold and high-value passives, and fast
+transistors with hot and low-value passives. The crossings below take each block's shortest bench
+to the other pairings that the specification's ranges allow. They are defined, with the three
+corners, in ``benches/blocks/blocks.toml``, which CI does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and MIM
+   * - fast_hot_low
+     - ff
+     - 1.14 V
+     - 70 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.14 V
+     - 0 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+Every figure below comes from the schematic.
+
+Bias start-up
+-------------
+
+``signoff sim benches/blocks/blocks.toml startup --corner CROSSING -j 1`` on the whole circuit. The
+reference current must settle within 2% in 20 us (row startup), and the project holds the output to
+1% in 25 us (row startup_output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference, slowest event
+     - Output, slowest event
+     - Result
+   * - fast_hot_low
+     - 4.82 us (1 us ramp)
+     - 10.52 us (1 us ramp)
+     - met
+   * - ss_bcs
+     - 5.78 us (1 us ramp)
+     - 12.34 us (1 us ramp)
+     - met
+   * - ff_wcs
+     - 4.55 us (1 us ramp)
+     - 14.28 us (1 us ramp)
+     - met
+
+Transconductor
+--------------
+
+``signoff sim benches/blocks/blocks.toml ota_gain --corner CORNER --at code=N -j 1``. The margins
+are vds less the model's saturation voltage at the DC operating point, at code 31 for the
+cascodes. The project's bar is 50 mV. The gain is the lowest of codes 0, 13, 31 and N, and Gm is
+per side at code 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS cascode, code 13 / 31
+     - PMOS cascode, code 31
+     - Sink, code 0
+     - gain_db
+     - gm_us
+   * - typ
+     - 129 / 116 mV
+     - 435 mV
+     - 34 mV
+     - 77.94
+     - 4.419
+   * - slow_cold
+     - 180 / 170 mV
+     - 409 mV
+     - 19 mV
+     - 79.82
+     - 3.995
+   * - fast_hot
+     - 83 / 59 mV
+     - 498 mV
+     - 19 mV
+     - 72.70
+     - 4.905
+   * - fast_hot_low
+     - 84 / 60 mV
+     - 324 mV
+     - 18 mV
+     - 72.62
+     - 4.877
+   * - ss_bcs
+     - 176 / 164 mV
+     - 390 mV
+     - 20 mV
+     - 79.80
+     - 4.886
+   * - ff_wcs
+     - 94 / 70 mV
+     - 523 mV
+     - 12 mV
+     - 71.76
+     - 4.012
+
+Every cascode keeps the 50 mV bar at code 31. The sinks below the folding nodes keep only 12 to
+20 mV at code 0 away from typ, and 26 mV at fast_hot code 4, where the search lands there. The gain
+at code 0 moved by less than 0.5 dB when ``vrefn`` got its own self-cascode, so the sinks are
+listed here and not mended.
+
+At ff_wcs the whole circuit calibrates at code 31 with 101.92 kHz (``signoff sim
+benches/blocks/blocks.toml cal --corner ff_wcs -j 1``), so that crossing has no code spare. Its
+THD is -61.70 dB with the code search of ``thd`` landing on code 30 (same command with ``thd``).
+
+Replica switches and comparator
+-------------------------------
+
+``signoff sim benches/blocks/blocks.toml BENCH --corner CROSSING -j 1``. ``replica_preload`` held
+the transconductor as it stood before its ``vrefn`` self-cascode was final.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``repsw_ron``
+     - cal_in and vcm input switch, highest
+     - 6.30 kOhm
+     - 64.7 kOhm
+     - 3.66 kOhm
+   * -
+     - output chopper, highest
+     - 3.03 kOhm
+     - 27.2 kOhm
+     - 1.74 kOhm
+   * -
+     - preload switch, highest
+     - 1.44 kOhm
+     - 11.6 kOhm
+     - 0.82 kOhm
+   * -
+     - en switch, highest
+     - 19.8 kOhm
+     - 34.2 kOhm
+     - 15.2 kOhm
+   * -
+     - ``vbp_rep`` when off, lowest
+     - 1.14 V
+     - 1.14 V
+     - 1.32 V
+   * - ``repsw_charge``
+     - preload error
+     - -0.061 mV
+     - +0.019 mV
+     - -0.064 mV
+   * -
+     - chop loss, with the estimated ota load
+     - -0.82%
+     - -0.84%
+     - -0.78%
+   * -
+     - chop loss, switches alone
+     - -0.17%
+     - -0.23%
+     - -0.14%
+   * -
+     - supply current with en low
+     - 10.7 nA
+     - 0.085 nA
+     - 12.4 nA
+   * - ``replica_preload``
+     - preload error at codes 4, 13 and 27
+     - -1.81, -2.54, -3.60 mV
+     - -0.10, -0.15, -0.23 mV
+     - -1.61, -2.18, -3.13 mV
+   * -
+     - chop loss at codes 4, 13 and 27
+     - -0.56, -0.31, +0.09%
+     - -0.56, -0.23, +0.34%
+     - -0.74, -0.69, -0.64%
+   * - ``strongarm_decide``
+     - decision time for 1 mV
+     - 25.1 ns
+     - 38.8 ns
+     - 17.8 ns
+   * -
+     - kick against the decision
+     - 31.7 uV
+     - 33.6 uV
+     - 27.5 uV
+   * -
+     - common-mode kick
+     - 211 mV
+     - 158 mV
+     - 259 mV
+   * -
+     - wrong decisions
+     - 0
+     - 0
+     - 0
+   * - ``strongarm_idle``
+     - idle current, out high and out low
+     - 6.47, 6.42 nA
+     - 0.197, 0.195 nA
+     - 11.8, 11.7 nA
+   * - ``repsw_held``
+     - largest shift for 1 pA into any node, held and asleep
+     - 4.4 uV
+     - 0.11 uV
+     - 3.4 uV
+   * - ``strongarm_held``
+     - largest shift for 1 pA into any node, idle
+     - 3.8 uV
+     - 0.80 uV
+     - 4.1 uV
+
+Both blocks work at every crossing. The preload error at fast_hot_low and ff_wcs, up to 3.6 mV at
+code 27, is the open error of the closed output chopper that the design note "Replica preload pulled by
+the ota's common-mode loop" describes. At ff_wcs, where the search lands at code 31, it stays in the calibration.

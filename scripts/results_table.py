@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Results table for the README"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+
+CORNERS = ("typ", "slow_cold", "fast_hot")
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f">= {row['min']}{unit}"
+    return f"<= {row['max']}{unit}"
+
+
+def main(values_path, *config_paths):
+    rows = []
+    for path in config_paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+
+    # collect each row's figures by corner, samples as a range
+    figures = defaultdict(lambda: defaultdict(list))
+    sources = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            figures[record["row"]][corner].append(float(record["value"]))
+            sources[record["row"]] = record["netlist"]
+
+    print("| row | limit | typ | slow_cold | fast_hot | from |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            values = figures[row["name"]].get(corner)
+            if not values:
+                cells.append("")
+            elif len(values) == 1:
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        source = sources.get(row["name"], "not run")
+        print(f"| {row['name']}{stretch} | {limit_text(row)} | {' | '.join(cells)} | {source} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit("usage: results_table.py VALUES_CSV CONFIG_TOML [CONFIG_TOML ...]")
+    main(sys.argv[1], *sys.argv[2:])

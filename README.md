@@ -7,8 +7,8 @@ of every transconductor against a replica integrator, and the 5-bit code is held
 filter then sleeps and wakes on a pin in microseconds without losing its code.
 
 Every block is transistors on the kit's devices, and the calibration logic runs in ngspice through
-d_cosim and Icarus. This is the first cut: the circuit is simulated from its schematic with
-estimated wire loads, and nothing is drawn yet.
+d_cosim and Icarus. The transconductor is drawn (`layout/ota.py`) and every bench simulates its
+extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -86,8 +86,9 @@ make cal    # builds the logic, calibrates at typ and prints the code and fc
 make test   # measurement tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make` alone builds the Python environment under `build/venv`, the Icarus image of the logic and
-the logic in kit cells for the power-down bench. `.ci/run` installs what is missing and runs
+`make` alone builds the Python environment under `build/venv`, the Icarus image of the logic,
+the logic in kit cells for the power-down bench, and the transconductor's layout in
+`build/layout/ota.gds` (with `$PYTHON_EXE`, a Python that has the klayout module). `.ci/run` installs what is missing and runs
 `make test`.
 
 ## Repository
@@ -96,11 +97,12 @@ the logic in kit cells for the power-down bench. `.ci/run` installs what is miss
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`) and the Python script that sizes it |
 | `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif` |
+| `layout/` | `ota.py`, which draws the transconductor with the kit's PCells, and `rules.py`, which measures the substrate-tie distance and the wide-line spacing on it |
 | `rtl/` | `narif_cal.sv`, the search logic |
-| `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and block decks in `blocks/` that are run by hand |
+| `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim` |
 | `narif/` | the measurement code that turns each bench's data into its figures |
 | `scripts/` | build scripts: the kit's clock-gate model for Icarus, and the logic in kit cells |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`narif.toml` for the filter, `ota.toml` for the drawn transconductor), the locked limits and the pending list |
 | `doc/` | the design review table and the notes on design failures |
 
 ## Benches
