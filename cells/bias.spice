@@ -73,6 +73,9 @@ xcldc dcas enb vss vss sg13_lv_nmos w=0.3u l=1u
 * vbp also stays at vdd until the loop runs, so it settles from above with the boost
 xclvb vbp kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xclsn sense en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Asleep, kicksrc only sees the tail of xkick's subthreshold current and moves tens of mV per pA
+* at slow_cold, so it is held at vdd. The long channel keeps its leakage into xkgate low awake.
+xclks kicksrc en vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 
 * start-up latch
 * A high startq means not started. It is preset in sleep, and at power-on xcq lifts it with vdd.

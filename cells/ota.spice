@@ -165,11 +165,14 @@ xpin_outn outn asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
 
 * Sleep pins to vdd
 * l=0.3u leaks three times less into the nodes they hold while the cell runs. vbtop and mb3 are
-* left on the vbtop diode, about 0.1 V below vdd. Pinned at vdd, vbtop takes 0.4 us longer to reach
-* its level through I/4 at wake.
+* pinned too, although vbtop then takes about 0.4 us longer to reach its level through I/4 at wake.
+* Left on the vbtop diode, they carry only leakage, near 1e-12 S at slow_cold, and the held and
+* asleep operating points of the whole circuit then fail at some codes.
 xpin_vrefp_gate vrefp_gate awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_vrefp vrefp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_mb4 mb4 awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_vbtop vbtop awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+xpin_mb3 mb3 awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_pbo pbo awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_pcg_n pcg_n awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_topp topp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u

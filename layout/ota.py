@@ -74,7 +74,7 @@ ROWS = [
         ("vdd", ["xrefp_bot", "xrefp_top", "xpin_vrefp_gate", "xpin_vrefp", "xnbtailp", "dummy:xnbinp",
                  "xnbinp:2", "xnbrefp:2", "xnbrefp:2", "xnbinp:2", "dummy:xnbinp", "xpbloadp", "xpin_pbloadp",
                  "xpbmirp", "xpbloadrp", "xpin_pbloadrp", "xpboutp", "xpin_pbo", "xpin_topp", "xpin_pbtailp",
-                 "xpin_pbtailmp", "xcmtaila", "xasleep_p", "xawake_p", "xpin_mb4", "xcmtailb", "xpin_pbtailmn",
+                 "xpin_pbtailmp", "xcmtaila", "xasleep_p", "xawake_p", "xpin_mb4", "xpin_mb3", "xpin_vbtop", "xcmtailb", "xpin_pbtailmn",
                  "xpin_pbtailn", "xpin_topn", "xpin_pcg_n", "xpboutn", "xpin_pbloadrn", "xpbloadrn", "xpbmirn",
                  "xpin_pbloadn", "xpbloadn", "dummy:xnbinn", "xnbinn:2", "xnbrefn:2", "xnbrefn:2", "xnbinn:2",
                  "dummy:xnbinn", "xnbtailn"]),

@@ -42,7 +42,9 @@ start-up latch, joins the DAC to `vbp` only once the reference runs, and cuts it
 ## Sleep, start-up and wake
 
 With `en` low every gate is clamped to its rail: the PMOS gates and `vbp` to vdd, the NMOS gates
-to vss. The cell then draws leakage only.
+to vss. The cell then draws leakage only. The kick device's source (`kicksrc`) is held at vdd
+too. Otherwise only the subthreshold tail of the kick device sets it, and about 1 pA moves it by
+50 mV at slow_cold (see the note Held operating point at slow_cold).
 
 A latch on node `startq` marks whether the reference runs. It is preset high in sleep, and a 54 fF
 MIM to vdd lifts it with the supply at power-on. While it is high and `en` is high, a small NMOS
