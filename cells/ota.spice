@@ -166,7 +166,7 @@ xpin_outn outn asleep awake vss sg13_lv_nmos w=0.15u l=0.13u
 * Sleep pins to vdd
 * l=0.3u leaks three times less into the nodes they hold while the cell runs. vbtop and mb3 are
 * pinned too, although vbtop then takes about 0.4 us longer to reach its level through I/4 at wake.
-* Left on the vbtop diode, they carry only leakage, near 1e-12 S at slow_cold, and the held and
+* Left on the vbtop diode, they carry only leakage, a few tens of pS at slow_cold, and the held and
 * asleep operating points of the whole circuit then fail at some codes.
 xpin_vrefp_gate vrefp_gate awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xpin_vrefp vrefp awake vdd vdd sg13_lv_pmos w=0.15u l=0.3u
