@@ -106,3 +106,17 @@ further.
 
 With the `bias` pin on the old transconductor, `startup` gave 6.01 us (16.90 us at the output) at
 slow_cold and 4.91 us (13.33 us) at typ. `wake` and `supply` were not run on the new cells.
+
+## Extracted transconductor
+
+With the drawn transconductor extracted in every bench, the held `.ac` of `cal` at slow_cold (code
+30) failed again with the three pins in place: gmin and source stepping failed and the transient
+operating point ran on for minutes. The extracted cell carries the layout's shorted dummies, and
+the layout note found the same point passing without them, so the failure is again the path of
+gmin stepping and no node of the circuit.
+
+The held operating points of the small-signal benches (`cal`, the code search of `thd`, `noise`
+and `supply`, and `noise` itself) are now solved at reltol 1e-3, the simulator's default, and the
+transients keep the project's 1e-4. The held `cal` deck at code 30 then converges directly and
+gives 100.84 kHz, and `signoff sim signoff/narif.toml cal --corner slow_cold --samples 0 -j 1` gives
+code 30 and 100.84 kHz on the extracted cell in 164 CPU-seconds.
