@@ -25,10 +25,7 @@ end
 alterparam held = 1
 
 * hold that state for the small-signal response
-* Solve the held operating point at reltol 1e-3. At the project's 1e-4 it fails at slow_cold for
-* some codes and mismatch samples, and a small-signal response needs no tighter point.
 reset
-option reltol=1e-3
 ac dec 50 1k 1meg
 let h = v(outp) - v(outn)
 wrdata cal_ac.txt h

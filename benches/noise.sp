@@ -13,8 +13,6 @@ Vwake wake 0 {vdd}
 
 .control
 option sparse
-* solve the operating point as the code search does
-option reltol=1e-3
 noise v(outp, outn) Vin dec 20 100 100k
 setplot noise1
 wrdata noise_in.txt inoise_spectrum

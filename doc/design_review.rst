@@ -118,7 +118,10 @@ quoted here come from the schematic and name the run that made them; the README 
        nodes go to vss while the clock is low, through long devices at the integrating nodes to
        keep the offset. 1 pA into any node of either cell now moves it by at most 5 uV at the
        three corners and the three crossings (``repsw_held`` and ``strongarm_held`` in the block
-       configuration), against 45 and 720 mV/pA before.
+       configuration), against 45 and 720 mV/pA before. A sleeping ota pins ``vbtop`` and
+       ``mb3`` and the sleeping bias pins ``kicksrc``, which had only leakage at 0 C. The
+       comparator's SR latch keeps two valid states in the held state, so the benches set it by
+       ``.nodeset`` beside the ``.ic`` they already gave it.
      - Every row measured at slow_cold in ``signoff run``.
    * - R3-3
      - ``vrefn`` rose with the code to 0.31 V at ff and 70 C, so with wcs passives, where the

@@ -53,7 +53,10 @@ Vheld_strobe strobe 0 {held_strobe * vdd}
 
 * The comparator's SR latch holds its last decision, which a DC solution cannot know. It finds
 * the latch half way, where it draws about 20 uA, and a noiseless transient keeps it there, so
-* the held states start it from out low. A supply ramp starts it unpowered instead.
+* the held states start it from out low. The nodeset does the same for the small-signal analyses,
+* whose operating point at slow_cold otherwise fails at some codes. A supply ramp starts the latch
+* unpowered instead.
 .if (held == 1 && supply_start == 1)
 .ic v(xnarif.decision)=0 v(xnarif.xcmp.qb)=1.2
+.nodeset v(xnarif.decision)=0 v(xnarif.xcmp.qb)={vdd}
 .endif

@@ -2,13 +2,10 @@
 .control
 * Set each bit from the top and clear it where the corner lands above 101.5 kHz, the rounding
 * point of the transient search. The code then stays applied for the analyses that follow.
-* Solve the held operating point at reltol 1e-3. At the project's 1e-4 it fails at slow_cold for
-* some codes and mismatch samples, and a small-signal response needs no tighter point.
 alterparam held = 1
 foreach bit 4 3 2 1 0
   alterparam held_code$bit = 1
   reset
-  option reltol=1e-3
   ac dec 50 1k 1meg
   let search_db = db(v(outp) - v(outn))
   meas ac search_passband find search_db at=1k
@@ -19,8 +16,5 @@ foreach bit 4 3 2 1 0
   end
   destroy all
 end
-
-* return to the project's tolerance for the analyses that follow
 reset
-option reltol=1e-4
 .endc

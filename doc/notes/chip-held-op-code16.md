@@ -110,13 +110,13 @@ slow_cold and 4.91 us (13.33 us) at typ. `wake` and `supply` were not run on the
 ## Extracted transconductor
 
 With the drawn transconductor extracted in every bench, the held `.ac` of `cal` at slow_cold (code
-30) failed again with the three pins in place: gmin and source stepping failed and the transient
-operating point ran on for minutes. The extracted cell carries the layout's shorted dummies, and
-the layout note found the same point passing without them, so the failure is again the path of
-gmin stepping and no node of the circuit.
+30) and the search points at codes 16 and 28 of `thd` failed again with the three pins in place:
+gmin and source stepping failed and the transient operating point ran on for minutes.
 
-The held operating points of the small-signal benches (`cal`, the code search of `thd`, `noise`
-and `supply`, and `noise` itself) are now solved at reltol 1e-3, the simulator's default, and the
-transients keep the project's 1e-4. The held `cal` deck at code 30 then converges directly and
-gives 100.84 kHz, and `signoff sim signoff/narif.toml cal --corner slow_cold --samples 0 -j 1` gives
-code 30 and 100.84 kHz on the extracted cell in 164 CPU-seconds.
+The cause is the comparator's SR latch. In the held state it keeps its last decision, and both of
+its states are operating points. The benches start it from out low by `.ic`, which only a
+transient uses, so the small-signal analyses left Newton to choose between the two states, and
+the path of gmin stepping decided whether it landed. A `.nodeset` with the same levels now goes
+beside the `.ic` in the held states. In a scratch copy of the extracted `thd` deck at slow_cold,
+codes 16 and 28 then converge by dynamic gmin stepping (`outp` 0.41223 and 0.41272 V), and so does
+the held `cal` deck at code 30.
