@@ -33,7 +33,7 @@ def main(values_path, *config_paths):
             figures[record["row"]][corner].append(float(record["value"]))
             sources[record["row"]] = record["netlist"]
 
-    print("| row | limit | typ | slow_cold | fast_hot | from |")
+    print("| row | limit | typ | slow_cold | fast_hot | signoff's label |")
     print("|---|---|---|---|---|---|")
     for row in rows:
         cells = []

@@ -40,19 +40,52 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 
 ## Results
 
-All figures come from the schematic. Each was made by `signoff sim signoff/narif.toml BENCH
---corner CORNER` on the sources of this revision, and `signoff run` in CI repeats them with the
-same seeds. The limits are the specification's.
+Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
+ef6375d, the run that `.ci/run` makes. The transconductor in every bench is its drawn layout,
+extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
+simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
+because not every block is drawn. The limits are the specification's. The rows without a figure
+are parts that are not built yet, and `signoff/pending` lists them.
 
-| row | limit | typ | slow_cold | fast_hot | source |
+| row | limit | typ | slow_cold | fast_hot | signoff's label |
 |---|---|---|---|---|---|
-| fc_typ, fc | 95 to 105 kHz | 102.40 kHz (code 14) | 101.13 kHz (code 30) | 102.23 kHz (code 4) | schematic, `signoff sim signoff/narif.toml cal --corner CORNER --samples 0 -j 1` at revision 5eb7724 |
+| fc_typ | 95 to 105 kHz | 102.1 |  |  | schematic |
+| fc | 95 to 105 kHz | 102.1 | 100.8 | 102 | schematic |
+| fc_mismatch | 95 to 105 kHz | 100.3 to 103.5 (10 samples) |  |  | schematic |
+| fc_stretch (stretch) | 97 to 103 kHz | 102.1 | 100.8 | 102 | schematic |
+| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 100.3 to 103.5 (10 samples) |  |  | schematic |
+| dc_gain | >= 50 dB | 78.42 | 80.08 | 74.48 | schematic |
+| thd | <= -35 dB | -51.91 | -56.79 | -49.32 | schematic |
+| thd_stretch (stretch) | <= -40 dB | -51.91 | -56.79 | -49.32 | schematic |
+| wake | <= 25 us | 14.06 | 14.82 | 13.35 | schematic |
+| noise | <= 150 uVrms | 101.7 | 103 | 107.5 | schematic |
+| idd_active | <= 180 uA | 19.97 |  |  | schematic |
+| idd_pd | <= 1 uA |  |  | 0.6438 | schematic |
+| cmfb_pm | >= 45 deg | 67.69 | 73.04 | 61.65 | schematic |
+| boost_n_pm | >= 45 deg | 78.64 | 79.78 | 77.48 | schematic |
+| boost_p_pm | >= 45 deg | 69.43 | 71.72 | 67.15 | schematic |
+| startup | <= 20 us | 4.876 | 5.829 | 4.232 | schematic |
+| model_fc | <= 3 % |  |  |  | not run |
+| logic_bench | <= 0 |  |  |  | not run |
+| logic_reset | <= 0 |  |  |  | not run |
+| flow_route | <= 0 |  |  |  | not run |
+| flow_setup | >= 0 ns |  |  |  | not run |
+| flow_hold | >= 0 ns |  |  |  | not run |
+| wake_from_sleep | <= 25 us | 14.06 | 14.8 | 13.35 | schematic |
+| gm_per_side | 4.22 to 4.66 uS | 4.416 |  |  | schematic |
+| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 100 to 103.2 (10 samples) | schematic |
+| startup_output | <= 25 us | 13.67 | 17.43 | 10.45 | schematic |
+| sleep_entry | <= 1000 ns | 3.493 | 4.653 | 2.581 | schematic |
 
-The other rows are run by `signoff run` in CI; until this table carries their figures, their last
-measured values and reasons are in `signoff/pending`.
+`cal` lands at code 14 at typ, 30 at slow_cold and 4 at fast_hot. The mismatch rows run 10
+fixed-seed samples at typ and at fast_hot, and one sample at typ lands at 103.49 kHz, so the stretch
+row for mismatch is missed. The drawn transconductor has its own configuration, `signoff/ota.toml`,
+which in the same CI run gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC
+gain of 78.42, 80.08 and 74.48 dB at typ, slow_cold and fast_hot. The crossings of the ranges are
+recorded in `doc/crossings.rst`.
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in
-`signoff/pending` with their reasons. CI prints that list after every run.
+The table is printed by `scripts/results_table.py` from the run's `spec/values.csv` and the
+configuration.
 
 ## Ports
 
@@ -110,9 +143,9 @@ the logic in kit cells for the power-down bench, and the transconductor's layout
 | bench | what it does | figures |
 |---|---|---|
 | `cal` | calibrates in transient with the logic in d_cosim, then `.ac` with the held code | `fc_khz`, `code` |
-| `ota_gain` | one ota with CMFB, open loop at DC through 1e15 H, loaded by node 2 and the next ota | `gain_db`, `gm_us` |
+| `ota_gain` | one ota with CMFB, open loop at DC through 1e15 H, loaded by node 2 and the next ota, at codes 0, 13, 31 and its `code` parameter | `gain_db`, `gm_us`, and the saturation margins of the cascodes and sinks at `code` (`casn_margin_mv`, `casp_margin_mv`, `sink_margin_mv`) |
 | `thd` | 100 mVpp differential at 10 kHz, FFT of four periods of the output | `thd_db` |
-| `wake` | calibrates, sleeps 10 us and wakes with 50 mV differential at the input; then starts asleep from the DC operating point with the held code and wakes | `settle_us` and each run's |
+| `wake` | calibrates, sleeps 10 us and wakes with 50 mV differential at the input; then starts asleep from the DC operating point with the held code and wakes | `settle_us` and each run's, `sleep_entry_ns` (the output integrator's `asleep` line at its rail after bias_en falls) |
 | `noise` | `.noise` from 100 Hz to 100 kHz, input-referred | `in_uvrms` |
 | `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic` | `active_ua`, `pd_ua` |
 | `stab` | loop gains by Middlebrook's double injection: CMFB on node 1 with its three loops broken at once, and the boost loops of one ota | `cmfb_pm_deg`, `boost_n_pm_deg`, `boost_p_pm_deg` |
