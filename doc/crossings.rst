@@ -230,3 +230,43 @@ the transconductor as it stood before its ``vrefn`` self-cascode was final.
 Both blocks work at every crossing. The preload error at fast_hot_low and ff_wcs, up to 3.6 mV at
 code 27, is the open error of the closed output chopper that the design note "Replica preload pulled by
 the ota's common-mode loop" describes. At ff_wcs, where the search lands at code 31, it stays in the calibration.
+
+Mismatch at slow_cold
+---------------------
+
+CI runs the mismatch of ``cal`` at typ and at fast_hot. The slow_cold mismatch was run once
+outside CI, on the extracted transconductor at revision ef6375d, with ``signoff sim
+signoff/narif.toml cal --corner slow_cold --samples 10 -j 8``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - fc
+   * - nominal
+     - 30
+     - 100.84 kHz
+   * - 1
+     - 31
+     - 98.99 kHz
+   * - 2
+     - 29
+     - 100.21 kHz
+   * - 4
+     - 31
+     - 101.47 kHz
+   * - 6
+     - 30
+     - 101.23 kHz
+   * - 3, 5, 7, 9, 10
+     - 
+     - no value, the held ``.ac`` finds no operating point
+   * - 8
+     - 
+     - no value, the transient stops at its first time point
+
+The four samples that ran meet the corner row, but two of them land at code 31, so slow_cold keeps
+no spare code under mismatch. Six samples gave no value. The held operating point at slow_cold is
+still fragile under mismatch after the comparator latch was set by ``.nodeset``, and this stays
+open in ``signoff/pending``.

@@ -139,8 +139,9 @@ quoted here come from the schematic and name the run that made them; the README 
        low lands a code lower, close to the limit.
      - major
      - The project's row fc_mismatch_fast_hot runs ten fixed-seed samples of ``cal`` at fast_hot
-       beside fc_mismatch at typ. The slow_cold mismatch runs once outside CI and is recorded in
-       the crossings record.
+       beside fc_mismatch at typ. The slow_cold mismatch ran once outside CI and is recorded in
+       the crossings record: 4 of 10 samples gave 98.99 to 101.47 kHz, two of them at code 31,
+       and 6 found no operating point, which stays open.
      - ``cal`` (rows fc_mismatch and fc_mismatch_fast_hot).
    * - R3-5
      - ``startup`` held the tail drains with a controlled source and never ramped the supply on the
