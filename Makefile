@@ -46,11 +46,20 @@ build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.
 
 # transconductor layout, drawn with the kit's PCells by klayout.db
 .PHONY: layout
-layout: build/layout/ota.gds
-	$${PYTHON_EXE:-python3} layout/rules.py build/layout/ota.gds
+layout: build/layout/ota.gds rules
+
+# two of the kit's rules, measured on the drawn transconductor
+.PHONY: rules
+rules: build/layout/ota.gds
+	$${PYTHON_EXE:-python3} scripts/kit_rules.py build/layout/ota.gds
 
 build/layout/ota.gds: layout/ota.py cells/ota.spice
 	$${PYTHON_EXE:-python3} layout/ota.py
+
+# picture of the drawn transconductor, committed with its script
+.PHONY: plots
+plots: build/layout/ota.gds
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/ota.gds doc/plots/ota_layout.png
 
 # calibrate at the typical corner and print the code and corner
 cal: all
@@ -59,7 +68,6 @@ cal: all
 # measurement tests, then every configuration, then what stays open
 test: all
 	$(PYTHON) -m pytest -q tests
-	$${PYTHON_EXE:-python3} layout/test_rules.py
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 

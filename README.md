@@ -81,7 +81,9 @@ are parts that are not built yet, and `signoff/pending` lists them.
 fixed-seed samples at typ and at fast_hot, and one sample at typ lands at 103.49 kHz, so the stretch
 row for mismatch is missed. The drawn transconductor has its own configuration, `signoff/ota.toml`,
 which in the same CI run gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC
-gain of 78.42, 80.08 and 74.48 dB at typ, slow_cold and fast_hot. The crossings of the ranges are
+gain of 78.42, 80.08 and 74.48 dB at typ, slow_cold and fast_hot. Its planted fault, one half of the input pair
+drawn in the other tail's well (`tests/faults/ota_input_pair_well.patch`), must be caught by LVS.
+`doc/plots/ota_layout.png` shows the drawn cell (`make plots`). The crossings of the ranges are
 recorded in `doc/crossings.rst`.
 
 The table is printed by `scripts/results_table.py` from the run's `spec/values.csv` and the
@@ -130,11 +132,11 @@ the logic in kit cells for the power-down bench, and the transconductor's layout
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`) and the Python script that sizes it |
 | `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif` |
-| `layout/` | `ota.py`, which draws the transconductor with the kit's PCells, and `rules.py`, which measures the substrate-tie distance and the wide-line spacing on it |
+| `layout/` | `ota.py`, which draws the transconductor with the kit's PCells |
 | `rtl/` | `narif_cal.sv`, the search logic |
 | `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim` |
 | `narif/` | the measurement code that turns each bench's data into its figures |
-| `scripts/` | build scripts: the kit's clock-gate model for Icarus, and the logic in kit cells |
+| `scripts/` | build scripts: the kit's clock-gate model for Icarus, the logic in kit cells, `kit_rules.py` (the substrate-tie distance and the wide-line spacing measured on the drawn transconductor, `make rules`), `layout_png.py` (the picture of the layout in `doc/plots/`) and `results_table.py` (the table above) |
 | `signoff/` | the configurations (`narif.toml` for the filter, `ota.toml` for the drawn transconductor), the locked limits and the pending list |
 | `doc/` | the design review table and the notes on design failures |
 

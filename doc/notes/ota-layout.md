@@ -3,7 +3,7 @@
 The `ota` cell is drawn by `layout/ota.py`, a klayout.db script that places the kit's PCells
 (SG13_dev `nmos`, `pmos`, `rppd` and `cmim`) and wires them by coordinates that it computes from a
 hand-written floorplan. `make layout` runs it with `$PYTHON_EXE`, writes `build/layout/ota.gds`,
-which is never committed, and measures two rules on it with `layout/rules.py`. The script reads the
+which is never committed, and measures two rules on it with `scripts/kit_rules.py`. The script reads the
 pins, `w`, `l` and `ng` of every device from `cells/ota.spice`, so a new size in the schematic needs
 no edit of the script. A device that the floorplan does not place stops the script with its name,
 and you must then add it to `ROWS`.
@@ -67,11 +67,11 @@ below). The schematic is the one in which the vrefn self-cascode has its own I/4
 | DC gain (`ota_gain.gain_db`), typ / slow_cold / fast_hot | 78.42 / 80.08 / 74.48 dB, limit 50 dB |
 | area (`ota.area_um2`) | 27994 um2 (192.2 um by 145.7 um) |
 
-`$PYTHON_EXE layout/rules.py` measures two rules of the kit on the same file. Every part of an N+
+`make rules` (`scripts/kit_rules.py`) measures two rules of the kit on the same file. Every part of an N+
 area outside a well lies within 11.30 um of a substrate tie (LU.b allows 20 um), sampled on a 0.25
 um grid and at every vertex. The smallest space beside a wide line over a run above 1 um is 0.36 um
 on Metal1 (0.22 um allowed) and 0.50 um on Metal5 (0.24 um allowed). Metal2 to Metal4 and TopMetal2
-carry no wide line with a neighbour. `$PYTHON_EXE layout/test_rules.py` checks the script on cases
+carry no wide line with a neighbour. `tests/test_kit_rules.py` checks the script on cases
 with known answers.
 
 ## Problems met
