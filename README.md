@@ -41,7 +41,7 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
-ef6375d, the run that `.ci/run` makes. The transconductor in every bench is its drawn layout,
+316a8db, the run that `.ci/run` makes. An earlier run at ef6375d gave the same figures. The transconductor in every bench is its drawn layout,
 extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
 simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
 because not every block is drawn. The limits are the specification's. The rows without a figure
@@ -82,7 +82,7 @@ fixed-seed samples at typ and at fast_hot, and one sample at typ lands at 103.49
 row for mismatch is missed. The drawn transconductor has its own configuration, `signoff/ota.toml`,
 which in the same CI run gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC
 gain of 78.42, 80.08 and 74.48 dB at typ, slow_cold and fast_hot. Its planted fault, one half of the input pair
-drawn in the other tail's well (`tests/faults/ota_input_pair_well.patch`), must be caught by LVS.
+drawn in the other tail's well (`tests/faults/ota_input_pair_well.patch`), is caught by LVS.
 `doc/plots/ota_layout.png` shows the drawn cell (`make plots`). The crossings of the ranges are
 recorded in `doc/crossings.rst`.
 
