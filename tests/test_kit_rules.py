@@ -60,18 +60,18 @@ def test_tie_distance_ignores_n_plus_in_a_well():
 # space beside wide lines
 
 
-@pytest.mark.parametrize("space, fails", [(0.23, True), (0.25, False)])
-def test_metal2_space_just_inside_and_outside(space, fails):
-    layout, cell = build([(METAL2, (0, 0, 5, 0.5)), (METAL2, (0, 0.5 + space, 5, 0.7 + space))])
-    worst, failures = rules.wide_spacing(layout, cell, METAL2, 0.39, 0.24)
-    assert worst[0] == pytest.approx(space, abs=1e-6)
-    assert bool(failures) == fails
-
-
-@pytest.mark.parametrize("space, fails", [(0.21, True), (0.23, False)])
-def test_metal1_space_just_inside_and_outside(space, fails):
-    layout, cell = build([(METAL1, (0, 0, 5, 0.4)), (METAL1, (0, 0.4 + space, 5, 0.6 + space))])
-    worst, failures = rules.wide_spacing(layout, cell, METAL1, 0.30, 0.22)
+@pytest.mark.parametrize(
+    "metal, width, wide_width, limit, space, fails",
+    [
+        (METAL2, 0.5, 0.39, 0.24, 0.23, True),
+        (METAL2, 0.5, 0.39, 0.24, 0.25, False),
+        (METAL1, 0.4, 0.30, 0.22, 0.21, True),
+        (METAL1, 0.4, 0.30, 0.22, 0.23, False),
+    ],
+)
+def test_space_just_inside_and_outside(metal, width, wide_width, limit, space, fails):
+    layout, cell = build([(metal, (0, 0, 5, width)), (metal, (0, width + space, 5, width + 0.2 + space))])
+    worst, failures = rules.wide_spacing(layout, cell, metal, wide_width, limit)
     assert worst[0] == pytest.approx(space, abs=1e-6)
     assert bool(failures) == fails
 

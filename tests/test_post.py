@@ -292,27 +292,19 @@ def test_sleep_entry_takes_the_last_fall():
     assert post.sleep_entry(time, enable, asleep, 1.2) == pytest.approx(0.3e-6, abs=2e-9)
 
 
-def test_sleep_entry_fails_when_asleep_stays_low():
+@pytest.mark.parametrize(
+    "enable_before, enable_after, asleep_before, asleep_after, message",
+    [
+        (1.2, 0.0, 0.0, 0.5, "never reaches"),
+        (0.0, 1.2, 1.2, 0.0, "never falls"),
+        (1.2, 0.0, 1.2, 1.2, "before the enable falls"),
+    ],
+)
+def test_sleep_entry_fails_on_a_bad_record(enable_before, enable_after, asleep_before, asleep_after, message):
     time = np.linspace(0, 100e-6, 1001)
-    enable = np.where(time < 70e-6, 1.2, 0.0)
-    asleep = np.where(time < 70e-6, 0.0, 0.5)
-    with pytest.raises(MeasureError, match="never reaches"):
-        post.sleep_entry(time, enable, asleep, 1.2)
-
-
-def test_sleep_entry_fails_on_a_rising_enable():
-    time = np.linspace(0, 100e-6, 1001)
-    enable = np.where(time < 70e-6, 0.0, 1.2)
-    asleep = np.where(time < 70e-6, 1.2, 0.0)
-    with pytest.raises(MeasureError, match="never falls"):
-        post.sleep_entry(time, enable, asleep, 1.2)
-
-
-def test_sleep_entry_fails_when_asleep_is_high_before_the_fall():
-    time = np.linspace(0, 100e-6, 1001)
-    enable = np.where(time < 70e-6, 1.2, 0.0)
-    asleep = np.full(time.size, 1.2)
-    with pytest.raises(MeasureError, match="before the enable falls"):
+    enable = np.where(time < 70e-6, enable_before, enable_after)
+    asleep = np.where(time < 70e-6, asleep_before, asleep_after)
+    with pytest.raises(MeasureError, match=message):
         post.sleep_entry(time, enable, asleep, 1.2)
 
 
