@@ -65,6 +65,11 @@ plots: build/layout/ota.gds
 cal: all
 	signoff sim signoff/narif.toml cal --corner typ --samples 0 --out build/cal -j 1
 
+# cocotb bench and reset test of the calibration logic
+.PHONY: logic
+logic: rtl $(VENV)/.done
+	signoff sim signoff/narif.toml logic -j 1 --out build/sim/logic
+
 # measurement tests, then every configuration, then what stays open
 test: all
 	$(PYTHON) -m pytest -q tests

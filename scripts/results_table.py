@@ -18,7 +18,24 @@ def limit_text(row):
     return f"<= {row['max']}{unit}"
 
 
-def main(values_path, *config_paths):
+def print_markdown(table):
+    print("| row | limit | typ | slow_cold | fast_hot | signoff's label |")
+    print("|---|---|---|---|---|---|")
+    for line in table:
+        print(f"| {' | '.join(line)} |")
+
+
+def print_rst(table):
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for line in [["Row", "Limit", "typ", "slow_cold", "fast_hot", "Source"]] + table:
+        print(f"   * - {line[0]}")
+        for cell in line[1:]:
+            print(f"     - {cell}".rstrip())
+
+
+def main(values_path, *config_paths, rst=False):
     rows = []
     for path in config_paths:
         with open(path, "rb") as handle:
@@ -33,8 +50,7 @@ def main(values_path, *config_paths):
             figures[record["row"]][corner].append(float(record["value"]))
             sources[record["row"]] = record["netlist"]
 
-    print("| row | limit | typ | slow_cold | fast_hot | signoff's label |")
-    print("|---|---|---|---|---|---|")
+    table = []
     for row in rows:
         cells = []
         for corner in CORNERS:
@@ -47,10 +63,15 @@ def main(values_path, *config_paths):
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
         stretch = " (stretch)" if row.get("stretch") else ""
         source = sources.get(row["name"], "not run")
-        print(f"| {row['name']}{stretch} | {limit_text(row)} | {' | '.join(cells)} | {source} |")
+        table.append([f"{row['name']}{stretch}", limit_text(row), *cells, source])
+    if rst:
+        print_rst(table)
+    else:
+        print_markdown(table)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        sys.exit("usage: results_table.py VALUES_CSV CONFIG_TOML [CONFIG_TOML ...]")
-    main(sys.argv[1], *sys.argv[2:])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    if len(arguments) < 2:
+        sys.exit("usage: results_table.py [--rst] VALUES_CSV CONFIG_TOML [CONFIG_TOML ...]")
+    main(*arguments, rst="--rst" in sys.argv[1:])
