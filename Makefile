@@ -65,6 +65,11 @@ plots: build/layout/ota.gds
 cal: all
 	signoff sim signoff/narif.toml cal --corner typ --samples 0 --out build/cal -j 1
 
+# calibration logic through the stock flow, into build/flow
+.PHONY: flow
+flow:
+	python3 -m narif.flow
+
 # cocotb bench and reset test of the calibration logic
 .PHONY: logic
 logic: rtl $(VENV)/.done
