@@ -19,24 +19,32 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 
 def response(runs, label, path):
     """Magnitude after calibration at each corner, with the held code."""
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    figure, (axis, zoom) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
     for corner in CORNERS:
-        folder = Path(runs) / "cal" / corner
+        folder = Path(runs.format(bench="cal", corner=corner))
         freq, (gain,) = read_table(folder / "cal_ac.txt", 1, complex_values=True)
         levels = read_pairs(folder / "cal_levels.txt")
         supply = max(levels[f"code{bit}"] for bit in range(5))
         code = sum(round(levels[f"code{bit}"] / supply) << bit for bit in range(5)) if supply > 0 else 0
-        axis.semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{corner}, code {code}")
+        for plot in (axis, zoom):
+            plot.semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{corner}, code {code}")
         print(f"response: {corner} code {code}")
-    axis.axhline(-3.01, color="grey", linewidth=0.6, linestyle=":")
+    for plot in (axis, zoom):
+        plot.axhline(-3.01, color="grey", linewidth=0.6, linestyle=":")
+        plot.set_xlabel("frequency (Hz)")
+        plot.grid(True, which="both", linewidth=0.3)
     axis.set_xlim(1e3, 1e6)
     axis.set_ylim(-40, 3)
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Frequency response after calibration ({label})", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
+    axis.legend(fontsize=8, loc="lower left")
+    zoom.axvline(95e3, color="grey", linewidth=0.6)
+    zoom.axvline(105e3, color="grey", linewidth=0.6)
+    zoom.set_xlim(50e3, 200e3)
+    zoom.set_ylim(-8, 1)
+    zoom.set_title("near the corner, 95 and 105 kHz marked", fontsize=8)
+    figure.suptitle("Frequency response after calibration", fontsize=10)
+    figure.text(0.01, 0.01, label, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path)
     plt.close(figure)
     print(f"wrote {path}")
@@ -44,7 +52,7 @@ def response(runs, label, path):
 
 def wake(runs, label, path):
     """Differential output through sleep and wake at the typical corner."""
-    folder = Path(runs) / "wake" / "typ"
+    folder = Path(runs.format(bench="wake", corner="typ"))
     time, (vout,) = read_table(folder / "wake_calibrated.txt", 1)
     sleep_time, (enable, _) = read_table(folder / "wake_sleep.txt", 2)
     events = read_pairs(folder / "wake_events.txt")
@@ -59,10 +67,11 @@ def wake(runs, label, path):
     other.plot(sleep_time[shown_enable] * 1e6, enable[shown_enable], color="tab:orange", linewidth=0.8,
                label="bias_en")
     other.set_ylabel("bias_en (V)")
-    axis.set_title(f"Sleep and wake with 50 mV at the input, typ ({label})", fontsize=9)
+    axis.set_title("Sleep and wake with 50 mV at the input, typ", fontsize=10)
     axis.grid(True, linewidth=0.3)
-    figure.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
+    figure.legend(loc="center right", bbox_to_anchor=(0.86, 0.45), fontsize=8)
+    figure.text(0.01, 0.01, label, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path)
     plt.close(figure)
     print(f"wrote {path}")
@@ -70,14 +79,13 @@ def wake(runs, label, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cal_runs", help="folder holding cal/CORNER run folders")
-    parser.add_argument("wake_runs", help="folder holding wake/typ")
+    parser.add_argument("runs", help="run folder of each bench and corner, with {bench} and {corner}")
     parser.add_argument("label", help="the run named in each title")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     try:
-        response(args.cal_runs, args.label, Path(args.out) / "response.png")
-        wake(args.wake_runs, args.label, Path(args.out) / "wake.png")
+        response(args.runs, args.label, Path(args.out) / "response.png")
+        wake(args.runs, args.label, Path(args.out) / "wake.png")
     except (MeasureError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
