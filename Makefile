@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl cal test pytest signoff clean
 
-all: rtl $(VENV)/.done layout
+all: rtl $(VENV)/.done layout model
 
 # python environment for sizing scripts, measurements and tests
 $(VENV)/.done: requirements.txt
@@ -61,6 +61,23 @@ build/layout/ota.gds: layout/ota.py cells/ota.spice
 plots: build/layout/ota.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/ota.gds doc/plots/ota_layout.png
 
+# datasheet pictures from named bench runs, for example
+# make datasheet-plots RUNS='build/sim/{bench}_{corner}/spec/{bench}/{corner}' LABEL='...'
+.PHONY: datasheet-plots
+datasheet-plots: $(VENV)/.done
+	$(PYTHON) scripts/datasheet_plots.py '$(RUNS)' '$(LABEL)'
+
+# area of the drawn transconductor and estimate of the whole filter
+.PHONY: area
+area: build/layout/ota.gds build/logic/narif_cal.json
+	$${PYTHON_EXE:-python3} scripts/area_estimate.py build/layout/ota.gds build/logic/narif_cal.json $(KIT_LIBERTY)
+
+# untrimmed output offset over mismatch samples, about 7 CPU-minutes
+.PHONY: offset
+offset: all
+	signoff sim signoff/narif.toml offset --corner typ --samples 10 -j 1 --out build/sim/offset
+	$(PYTHON) scripts/offset_stats.py build/sim/offset/spec/offset
+
 # calibrate at the typical corner and print the code and corner
 cal: all
 	signoff sim signoff/narif.toml cal --corner typ --samples 0 --out build/cal -j 1
@@ -74,6 +91,28 @@ flow:
 .PHONY: logic
 logic: rtl $(VENV)/.done
 	signoff sim signoff/narif.toml logic -j 1 --out build/sim/logic
+
+# Verilog-A biquad, compiled by OpenVAF
+.PHONY: model
+model: build/model/narif_biquad.osdi
+
+build/model/narif_biquad.osdi: model/narif_biquad.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the drawn transconductor, extracted as signoff simulates it
+build/extracted/ota.spice: build/layout/ota.gds
+	signoff extract signoff/ota.toml ota
+
+# records on the model, too long for CI, committed under doc/records
+.PHONY: thd-sweep trim-search
+thd-sweep: all build/extracted/ota.spice
+	$(PYTHON) -m narif.model.records thd-sweep doc/records/thd_sweep.md
+	$(PYTHON) scripts/plot_records.py
+
+trim-search: all build/extracted/ota.spice
+	$(PYTHON) -m narif.model.records trim-search doc/records/trim_search.md
+	$(PYTHON) scripts/plot_records.py
 
 # measurement tests, then every configuration, then what stays open
 test: all

@@ -1,0 +1,1 @@
+"""Narif Verilog-A biquad and its parameters"""

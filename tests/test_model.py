@@ -1,0 +1,296 @@
+"""Model parameters and the compiled biquad against known answers"""
+
+import re
+
+import numpy as np
+import pytest
+
+from narif.measure import MeasureError
+from narif.model import fit, sim
+
+
+def butterworth(freq, corner):
+    s = 1j * freq / corner
+    return 1 / (s**2 + np.sqrt(2) * s + 1)
+
+
+def write_complex(path, freq, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [freq, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+# tanh fit
+
+
+def test_tanh_fit_finds_gm_and_vlim():
+    voltage = np.linspace(-0.4, 0.4, 161)
+    current = fit.tanh_current(voltage, 4.4e-6, 0.15)
+    gm, vlim, residual = fit.tanh_fit(voltage, current, 0.1)
+    assert gm == pytest.approx(4.4e-6, rel=1e-4)
+    assert vlim == pytest.approx(0.15, rel=1e-3)
+    assert residual < 1e-6
+
+
+def test_tanh_fit_uses_only_its_span():
+    voltage = np.linspace(-0.4, 0.4, 161)
+    current = fit.tanh_current(voltage, 2e-6, 0.3)
+    current[np.abs(voltage) > 0.2] = 0.0
+    gm, vlim, _ = fit.tanh_fit(voltage, current, 0.2)
+    assert gm == pytest.approx(2e-6, rel=1e-4)
+    assert vlim == pytest.approx(0.3, rel=1e-3)
+
+
+def test_tanh_fit_refuses_a_swapped_sign():
+    voltage = np.linspace(-0.4, 0.4, 161)
+    with pytest.raises(MeasureError, match="sign"):
+        fit.tanh_fit(voltage, -fit.tanh_current(voltage, 4.4e-6, 0.15), 0.1)
+
+
+def test_tanh_fit_refuses_a_short_sweep():
+    voltage = np.linspace(-0.05, 0.05, 21)
+    with pytest.raises(MeasureError, match="cover"):
+        fit.tanh_fit(voltage, fit.tanh_current(voltage, 4.4e-6, 0.15), 0.1)
+
+
+def test_tanh_fit_refuses_nan():
+    voltage = np.linspace(-0.4, 0.4, 161)
+    current = fit.tanh_current(voltage, 4.4e-6, 0.15)
+    current[80] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        fit.tanh_fit(voltage, current, 0.1)
+
+
+# admittance
+
+
+def test_admittance_gives_conductance_and_capacitance():
+    freq = np.logspace(-1, 6, 71)
+    admittance = 2e-9 + 2j * np.pi * freq * 110e-15
+    conductance, capacitance = fit.admittance_at(freq, admittance, 100e3)
+    assert conductance == pytest.approx(2e-9, rel=1e-9)
+    assert capacitance == pytest.approx(110e-15, rel=1e-6)
+
+
+def test_admittance_refuses_an_inductive_reading():
+    freq = np.logspace(-1, 6, 71)
+    with pytest.raises(MeasureError, match="sign"):
+        fit.admittance_at(freq, 1e-9 - 2j * np.pi * freq * 1e-13, 100e3)
+
+
+def test_admittance_refuses_a_frequency_outside_the_sweep():
+    freq = np.logspace(-1, 4, 51)
+    with pytest.raises(MeasureError, match="outside"):
+        fit.admittance_at(freq, 2j * np.pi * freq * 1e-13, 100e3)
+
+
+def test_resistance_refuses_a_negative_conductance():
+    assert fit.resistance(2e-9) == pytest.approx(5e8)
+    with pytest.raises(MeasureError):
+        fit.resistance(-1e-9)
+
+
+# code and netlist readers
+
+
+def test_trim_code_reads_the_bits_in_order():
+    levels = {"code0": 1.2, "code1": 0.0, "code2": 1.2, "code3": 1.2, "code4": 0.0}
+    assert fit.trim_code(levels, 1.2) == 13
+    reversed_levels = {f"code{bit}": levels[f"code{4 - bit}"] for bit in range(5)}
+    assert fit.trim_code(reversed_levels, 1.2) == 22
+
+
+def test_trim_code_refuses_a_missing_or_middle_level():
+    with pytest.raises(MeasureError, match="code4"):
+        fit.trim_code({"code0": 0, "code1": 0, "code2": 0, "code3": 0}, 1.2)
+    with pytest.raises(MeasureError, match="neither"):
+        fit.trim_code({"code0": 0.6, "code1": 0, "code2": 0, "code3": 0, "code4": 0}, 1.2)
+
+
+NETLIST = """* test
+.subckt pair a b vss
+* floating
+XCf a b cap_cmim
++ w=10u l=10u
+XCg a vss cap_cmim w=5u l=5u
+XW a vss cparasitic c=30f
+R1 a b 1k
+.ends pair
+"""
+
+
+def test_instances_join_continuations_and_skip_other_models():
+    found = fit.instances(NETLIST, "pair", {"cap_cmim", "cparasitic"})
+    assert [(name, nodes) for name, nodes, _, _ in found] == [
+        ("XCf", ["a", "b"]),
+        ("XCg", ["a", "vss"]),
+        ("XW", ["a", "vss"]),
+    ]
+    assert found[0][3] == "w=10u l=10u"
+
+
+def test_instances_refuse_a_missing_subcircuit():
+    with pytest.raises(MeasureError, match="no complete"):
+        fit.instances(NETLIST, "biquad", {"cap_cmim"})
+
+
+def test_capacitor_deck_drives_one_pair_and_grounds_the_rest(tmp_path):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(NETLIST)
+    setup = sim.Setup("typ", 1.2, tmp_path / "header.spice", netlist, tmp_path)
+    deck = sim.capacitor_deck(setup, netlist, "pair", {"node": ("a", "b")})
+    assert "XCf_node node_p node_n cap_cmim w=10u l=10u" in deck
+    assert "XCg_node node_p 0 cap_cmim w=5u l=5u" in deck
+    assert "R1" not in deck
+
+
+# bench outputs
+
+
+def test_read_search_gives_code_and_corner(tmp_path):
+    (tmp_path / "search_code.txt").write_text("\ncode0 1.2\ncode1 0\ncode2 1.2\ncode3 1.2\ncode4 0\n")
+    freq = np.logspace(3, 6, 301)
+    write_complex(tmp_path / "search_ac.txt", freq, butterworth(freq, 100.5e3))
+    code, corner = sim.read_search(tmp_path, 1.2)
+    assert code == 13
+    assert corner == pytest.approx(100.5e3, rel=2e-3)
+
+
+def test_read_search_refuses_a_missing_response(tmp_path):
+    (tmp_path / "search_code.txt").write_text("code0 1.2\ncode1 0\ncode2 1.2\ncode3 1.2\ncode4 0\n")
+    with pytest.raises(MeasureError, match="missing"):
+        sim.read_search(tmp_path, 1.2)
+
+
+def test_read_search_refuses_a_garbled_code(tmp_path):
+    (tmp_path / "search_code.txt").write_text("code0 1.2\nError: no such vector\n")
+    freq = np.logspace(3, 6, 301)
+    write_complex(tmp_path / "search_ac.txt", freq, butterworth(freq, 100e3))
+    with pytest.raises(MeasureError):
+        sim.read_search(tmp_path, 1.2)
+
+
+def test_read_transconductor_gives_every_parameter(tmp_path):
+    voltage = np.linspace(-0.4, 0.4, 161)
+    np.savetxt(tmp_path / "ota_dc_c7.txt", np.column_stack([voltage, fit.tanh_current(voltage, 3e-6, 0.12)]))
+    freq = np.logspace(-1, 6, 71)
+    output = 1 / 2e9 + 2j * np.pi * freq * 100e-15
+    inputs = 2j * np.pi * freq * 200e-15
+    write_complex(tmp_path / "ota_ac_c7.txt", freq, output, inputs)
+    cell = sim.read_transconductor(tmp_path, 7)
+    assert cell["gm"] == pytest.approx(3e-6, rel=1e-4)
+    assert cell["vlim"] == pytest.approx(0.12, rel=1e-3)
+    assert cell["rout"] == pytest.approx(2e9, rel=1e-6)
+    assert cell["cout"] == pytest.approx(100e-15, rel=1e-6)
+    assert cell["cin"] == pytest.approx(200e-15, rel=1e-6)
+
+
+def test_read_transconductor_refuses_swapped_admittance_columns(tmp_path):
+    voltage = np.linspace(-0.4, 0.4, 161)
+    np.savetxt(tmp_path / "ota_dc_c7.txt", np.column_stack([voltage, fit.tanh_current(voltage, 3e-6, 0.12)]))
+    freq = np.logspace(-1, 6, 71)
+    write_complex(tmp_path / "ota_ac_c7.txt", freq, 2j * np.pi * freq * 1e-13)
+    with pytest.raises(MeasureError, match="columns"):
+        sim.read_transconductor(tmp_path, 7)
+
+
+# the model against the netlist and a hand calculation
+
+
+def model_wiring():
+    """(inputs, outputs) of each transconductor, read from the model's contributions."""
+    text = (sim.DECKS / "narif_biquad.va").read_text()
+    outputs = {}
+    pattern = r"I\((\w+), vcm\) <\+ (-?)ota\(V\((\w+), (\w+)\)\)"
+    for node, sign, positive, negative in re.findall(pattern, text):
+        side = 0 if sign == "-" else 1
+        outputs.setdefault((positive, negative), [None, None])[side] = node
+    return {(inputs, tuple(nodes)) for inputs, nodes in outputs.items()}
+
+
+def netlist_wiring():
+    text = (sim.ROOT / "netlists" / "biquad.spice").read_text()
+    transconductors = fit.instances(text, "biquad", {"ota"})
+    return {(tuple(nodes[0:2]), tuple(nodes[2:4])) for _, nodes, _, _ in transconductors}
+
+
+def test_model_is_wired_as_the_biquad_netlist():
+    wiring = model_wiring()
+    assert len(wiring) == 4
+    assert wiring == netlist_wiring()
+
+
+def test_terminal_counts_on_each_node():
+    netlist = sim.ROOT / "netlists" / "biquad.spice"
+    assert sim.terminals_on(netlist, "biquad", "n1p", "n1n") == {"outputs": 3, "inputs": 2}
+    assert sim.terminals_on(netlist, "biquad", "outp", "outn") == {"outputs": 1, "inputs": 1}
+
+
+def test_compiled_model_meets_the_hand_calculation(tmp_path):
+    # w0 = 2 Gm / sqrt(C1 C2) and Q = sqrt(C1 / C2); the ADC load is part of C2
+    gm, c1, c2 = 4.44e-6, 10e-12, 20e-12
+    butterworth_set = sim.Parameters(gm=gm, vlim=0.2, rout=1e13, c1=c1, c2=c2 - sim.ADC_LOAD)
+    equal_set = sim.Parameters(gm=gm, vlim=0.2, rout=1e13, c1=c1, c2=c1 - sim.ADC_LOAD)
+    setup = sim.Setup("typ", 1.2, tmp_path / "none", tmp_path / "none", tmp_path)
+    corners = sim.model_corner(setup, [butterworth_set, equal_set])
+
+    w0 = 2 * gm / np.sqrt(c1 * c2)
+    assert corners[0] == pytest.approx(w0 / (2 * np.pi), rel=3e-3)
+    assert corners[0] == pytest.approx(99.93e3, rel=3e-3)
+
+    # Q = 1 puts the -3 dB point at 1.272 f0
+    w0 = 2 * gm / c1
+    assert corners[1] == pytest.approx(1.2720 * w0 / (2 * np.pi), rel=3e-3)
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    setup = sim.Setup("typ", 1.2, tmp_path / "none", tmp_path / "none", tmp_path)
+    with pytest.raises(sim.SimulationError):
+        sim.run(setup, "broken", "broken deck\nR1 a 0 nomodel_here\n.op\n.end\n")
+
+
+# records
+
+
+def test_search_lands_on_the_last_code_that_is_not_too_fast():
+    from narif.model import records
+
+    for target in (0, 1, 13, 14, 30, 31):
+        assert records.successive_approximation(lambda code: code > target) == target
+
+
+def test_replica_ramp_of_the_planned_design():
+    from narif.model import records
+
+    # 2 Gm / Crep N T (cal_in - vcm) is about 142 mV at 4.44 uS and 10 pF, less the tanh
+    settings = {"cal_in_mv": 20.0, "cal_th_mv": 144.0, "ramp_cycles": 8}
+    assert records.replica_ramp(4.44e-6, 100.0, 10e-12, settings) == pytest.approx(0.14208, rel=1e-4)
+    compressed = records.replica_ramp(4.44e-6, 0.175, 10e-12, settings)
+    assert compressed / 0.14208 == pytest.approx(np.tanh(0.02 / 0.175) / (0.02 / 0.175), rel=1e-4)
+
+
+def test_search_range_stops_at_the_first_miss():
+    from narif.model import records
+
+    fc = [100e3] * len(records.GM_SCALES)
+    unit = records.GM_SCALES.index(1.0)
+    fc[unit - 3] = 90e3
+    fc[unit + 2] = 110e3
+    result = {"fc_landed": fc}
+    low, high = records.GM_SCALES[unit - 2], records.GM_SCALES[unit + 1]
+    assert records.within(result, 0.05) == f"{low:.2f} to {high:.2f}"
+    fc[unit] = 90e3
+    assert records.within(result, 0.05) == "none"
+
+
+def test_record_header_takes_the_corner_sections():
+    from narif.model import records
+
+    corner = {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": 0, "res": "wcs", "cap": "wcs"}
+    header = records.header_text(corner)
+    assert "cornerMOSlv.lib mos_ss" in header
+    assert "cornerRES.lib res_wcs" in header
+    assert "cornerCAP.lib cap_wcs" in header
+    assert "cornerHBT.lib hbt_typ" in header
+    assert ".temp 0" in header and ".param vdd=1.14" in header

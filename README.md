@@ -107,8 +107,10 @@ buffers that drive the switch gates, and returns the comparator's decision throu
 ## Building and testing
 
 You need these tools on the path: ngspice 45 with XSPICE and the Icarus interface of d_cosim
-(`ivlng`), Icarus Verilog, Yosys with `read_slang`, GNU make and Python 3 with `venv`. The IHP
-SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+(`ivlng`), Icarus Verilog, Yosys with `read_slang`, OpenVAF, OpenROAD, KLayout, GNU make and
+Python 3 with `venv`. The IHP SG13G2 kit must be in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`),
+and the `flow` bench needs OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`). The
+Python packages, cocotb among them, are installed from `requirements.txt` into `build/venv`.
 
 The project also needs `signoff`, the sign-off command that judges every bench against the
 specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -122,8 +124,12 @@ make test   # measurement tests, then signoff run on every configuration, then s
 ```
 
 `make` alone builds the Python environment under `build/venv`, the Icarus image of the logic,
-the logic in kit cells for the power-down bench, and the transconductor's layout in
-`build/layout/ota.gds` (with `$PYTHON_EXE`, a Python that has the klayout module). `.ci/run` installs what is missing and runs
+the logic in kit cells for the power-down bench, the transconductor's layout in
+`build/layout/ota.gds` (with `$PYTHON_EXE`, a Python that has the klayout module) and the
+Verilog-A model in `build/model/narif_biquad.osdi`. Records too long for CI run on the model with
+`make thd-sweep` and `make trim-search`, which write `doc/records/`. `make flow` takes the
+calibration logic through the stock flow alone, `make logic` runs its testbenches, and `make area`
+prints the area estimate. `.ci/run` installs what is missing and runs
 `make test`.
 
 ## Repository
@@ -133,12 +139,15 @@ the logic in kit cells for the power-down bench, and the transconductor's layout
 | `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`) and the Python script that sizes it |
 | `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif` |
 | `layout/` | `ota.py`, which draws the transconductor with the kit's PCells |
+| `model/` | `narif_biquad.va`, the Verilog-A biquad |
 | `rtl/` | `narif_cal.sv`, the search logic |
+| `flow/` | the design configuration, constraints and Tcl hooks that take `narif_cal` through the kit's stock OpenROAD flow |
 | `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim` |
-| `narif/` | the measurement code that turns each bench's data into its figures |
+| `narif/` | the measurement code that turns each bench's data into its figures, and the command benches `model`, `logic` and `flow` |
+| `tests/` | pytest cases of the measurement code, the cocotb bench and reset test of the logic (`tests/logic/`), and the planted faults (`tests/faults/`) |
 | `scripts/` | build scripts: the kit's clock-gate model for Icarus, the logic in kit cells, `kit_rules.py` (the substrate-tie distance and the wide-line spacing measured on the drawn transconductor, `make rules`), `layout_png.py` (the picture of the layout in `doc/plots/`) and `results_table.py` (the table above) |
 | `signoff/` | the configurations (`narif.toml` for the filter, `ota.toml` for the drawn transconductor), the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the datasheet (`datasheet.rst`), the design review table, the crossings, the records on the model (`records/`), the plots and the notes on design failures |
 
 ## Benches
 
@@ -152,6 +161,10 @@ the logic in kit cells for the power-down bench, and the transconductor's layout
 | `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic` | `active_ua`, `pd_ua` |
 | `stab` | loop gains by Middlebrook's double injection: CMFB on node 1 with its three loops broken at once, and the boost loops of one ota | `cmfb_pm_deg`, `boost_n_pm_deg`, `boost_p_pm_deg` |
 | `startup` | the whole circuit with 50 mV at the input: supply ramps of 1 us and 100 us with the logic in reset as kit cells, then a wake edge with the code held, timed from the end of each ramp | `settle_us` (reference current within 2%, seen through one more tail copy on `vbp`), `out_settle_us` (output within 1%) |
+| `offset` | the filter with its inputs shorted at 0.4 V and the code from the `.ac` search, one operating point; run over 10 mismatch samples for the datasheet | `offset_mv`, `out_cm_v` |
+| `model` | command: the `.ac` code search on the transistors, a DC sweep and the output conductance of one ota at that code, the capacitors at the corner, then the Verilog-A biquad | `fc_err_pct`, `gm_us`, `rout_mohm`, `vlim_mv`, `c1_pf`, `c2_pf` |
+| `logic` | command: the cocotb bench of `narif_cal` in Icarus for every target code, and the reset test | `failures`, `unknown_outputs` |
+| `flow` | command: `narif_cal` from RTL through the stock flow, then each routed corner timed alone with its extracted parasitics and a 5% derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 Only `cal` and `wake` calibrate in transient. `thd`, `noise` and `supply` find their code in the
 same run by a search on `.ac` that clears a bit where the corner lands above 101.5 kHz, the
