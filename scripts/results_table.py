@@ -8,6 +8,15 @@ from collections import defaultdict
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 
+# what each bench simulates, beside signoff's own label
+SIMULATED = {
+    "ota_gain": "extracted ota",
+    "model": "model against the transistors",
+    "logic": "RTL in Icarus",
+    "flow": "routed layout, extracted",
+}
+TRANSISTORS = "transistors"
+
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -19,8 +28,8 @@ def limit_text(row):
 
 
 def print_markdown(table):
-    print("| row | limit | typ | slow_cold | fast_hot | signoff's label |")
-    print("|---|---|---|---|---|---|")
+    print("| row | limit | typ | slow_cold | fast_hot | simulated | signoff's label |")
+    print("|---|---|---|---|---|---|---|")
     for line in table:
         print(f"| {' | '.join(line)} |")
 
@@ -29,7 +38,7 @@ def print_rst(table):
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    for line in [["Row", "Limit", "typ", "slow_cold", "fast_hot", "Source"]] + table:
+    for line in [["Row", "Limit", "typ", "slow_cold", "fast_hot", "Simulated", "Label"]] + table:
         print(f"   * - {line[0]}")
         for cell in line[1:]:
             print(f"     - {cell}".rstrip())
@@ -63,7 +72,8 @@ def main(values_path, *config_paths, rst=False):
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
         stretch = " (stretch)" if row.get("stretch") else ""
         source = sources.get(row["name"], "not run")
-        table.append([f"{row['name']}{stretch}", limit_text(row), *cells, source])
+        simulated = SIMULATED.get(row["figure"].split(".")[0], TRANSISTORS)
+        table.append([f"{row['name']}{stretch}", limit_text(row), *cells, simulated, source])
     if rst:
         print_rst(table)
     else:

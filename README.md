@@ -41,53 +41,69 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
-316a8db, the run that `.ci/run` makes. An earlier run at ef6375d gave the same figures. The transconductor in every bench is its drawn layout,
+1e2d114, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
 extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
 simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
-because not every block is drawn. The limits are the specification's. The rows without a figure
-are parts that are not built yet, and `signoff/pending` lists them.
+because not every block is drawn, and labels the figures of the project's command benches
+"configured". The column "simulated" says what each row was measured on. The limits are the
+specification's, and the datasheet (`doc/datasheet.rst`) carries the same table.
 
-| row | limit | typ | slow_cold | fast_hot | signoff's label |
-|---|---|---|---|---|---|
-| fc_typ | 95 to 105 kHz | 102.1 |  |  | schematic |
-| fc | 95 to 105 kHz | 102.1 | 100.8 | 102 | schematic |
-| fc_mismatch | 95 to 105 kHz | 100.3 to 103.5 (10 samples) |  |  | schematic |
-| fc_stretch (stretch) | 97 to 103 kHz | 102.1 | 100.8 | 102 | schematic |
-| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 100.3 to 103.5 (10 samples) |  |  | schematic |
-| dc_gain | >= 50 dB | 78.42 | 80.08 | 74.48 | schematic |
-| thd | <= -35 dB | -51.91 | -56.79 | -49.32 | schematic |
-| thd_stretch (stretch) | <= -40 dB | -51.91 | -56.79 | -49.32 | schematic |
-| wake | <= 25 us | 14.06 | 14.82 | 13.35 | schematic |
-| noise | <= 150 uVrms | 101.7 | 103 | 107.5 | schematic |
-| idd_active | <= 180 uA | 19.97 |  |  | schematic |
-| idd_pd | <= 1 uA |  |  | 0.6438 | schematic |
-| cmfb_pm | >= 45 deg | 67.69 | 73.04 | 61.65 | schematic |
-| boost_n_pm | >= 45 deg | 78.64 | 79.78 | 77.48 | schematic |
-| boost_p_pm | >= 45 deg | 69.43 | 71.72 | 67.15 | schematic |
-| startup | <= 20 us | 4.876 | 5.829 | 4.232 | schematic |
-| model_fc | <= 3 % |  |  |  | not run |
-| logic_bench | <= 0 |  |  |  | not run |
-| logic_reset | <= 0 |  |  |  | not run |
-| flow_route | <= 0 |  |  |  | not run |
-| flow_setup | >= 0 ns |  |  |  | not run |
-| flow_hold | >= 0 ns |  |  |  | not run |
-| wake_from_sleep | <= 25 us | 14.06 | 14.8 | 13.35 | schematic |
-| gm_per_side | 4.22 to 4.66 uS | 4.416 |  |  | schematic |
-| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 100 to 103.2 (10 samples) | schematic |
-| startup_output | <= 25 us | 13.67 | 17.43 | 10.45 | schematic |
-| sleep_entry | <= 1000 ns | 3.493 | 4.653 | 2.581 | schematic |
+| row | limit | typ | slow_cold | fast_hot | simulated | signoff's label |
+|---|---|---|---|---|---|---|
+| fc_typ | 95 to 105 kHz | 102.1 |  |  | transistors | schematic |
+| fc | 95 to 105 kHz | 102.1 | 100.8 | 102 | transistors | schematic |
+| fc_mismatch | 95 to 105 kHz | 100.3 to 103.5 (10 samples) |  |  | transistors | schematic |
+| fc_stretch (stretch) | 97 to 103 kHz | 102.1 | 100.8 | 102 | transistors | schematic |
+| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 100.3 to 103.5 (10 samples) |  |  | transistors | schematic |
+| dc_gain | >= 50 dB | 78.42 | 80.08 | 74.48 | extracted ota | schematic |
+| thd | <= -35 dB | -51.91 | -56.79 | -49.32 | transistors | schematic |
+| thd_stretch (stretch) | <= -40 dB | -51.91 | -56.79 | -49.32 | transistors | schematic |
+| wake | <= 25 us | 14.06 | 14.82 | 13.35 | transistors | schematic |
+| noise | <= 150 uVrms | 101.7 | 103 | 107.5 | transistors | schematic |
+| idd_active | <= 180 uA | 19.97 |  |  | transistors | schematic |
+| idd_pd | <= 1 uA |  |  | 0.6438 | transistors | schematic |
+| cmfb_pm | >= 45 deg | 67.69 | 73.04 | 61.65 | transistors | schematic |
+| boost_n_pm | >= 45 deg | 78.64 | 79.78 | 77.48 | transistors | schematic |
+| boost_p_pm | >= 45 deg | 69.43 | 71.72 | 67.15 | transistors | schematic |
+| startup | <= 20 us | 4.876 | 5.829 | 4.232 | transistors | schematic |
+| model_fc | <= 3 % | 1.038 | 1.003 | 1.203 | model against the transistors | schematic |
+| logic_bench | <= 0 | 0 |  |  | RTL in Icarus | configured |
+| logic_reset | <= 0 | 0 |  |  | RTL in Icarus | configured |
+| flow_route | <= 0 | 0 |  |  | routed layout, extracted | configured |
+| flow_setup | >= 0 ns | 19.23 |  |  | routed layout, extracted | configured |
+| flow_hold | >= 0 ns | 0.1181 |  |  | routed layout, extracted | configured |
+| wake_from_sleep | <= 25 us | 14.06 | 14.8 | 13.35 | transistors | schematic |
+| gm_per_side | 4.22 to 4.66 uS | 4.416 |  |  | extracted ota | schematic |
+| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 100 to 103.2 (10 samples) | transistors | schematic |
+| startup_output | <= 25 us | 13.67 | 17.43 | 10.45 | transistors | schematic |
+| sleep_entry | <= 1000 ns | 3.493 | 4.653 | 2.581 | transistors | schematic |
 
 `cal` lands at code 14 at typ, 30 at slow_cold and 4 at fast_hot. The mismatch rows run 10
 fixed-seed samples at typ and at fast_hot, and one sample at typ lands at 103.49 kHz, so the stretch
-row for mismatch is missed. The drawn transconductor has its own configuration, `signoff/ota.toml`,
-which in the same CI run gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC
-gain of 78.42, 80.08 and 74.48 dB at typ, slow_cold and fast_hot. Its planted fault, one half of the input pair
-drawn in the other tail's well (`tests/faults/ota_input_pair_well.patch`), is caught by LVS.
-`doc/plots/ota_layout.png` shows the drawn cell (`make plots`). The crossings of the ranges are
-recorded in `doc/crossings.rst`.
+row for mismatch is missed. The stretch rows gate nothing.
+
+- The `model` bench finds codes 13, 30 and 3 by its own `.ac` search. There the Verilog-A model
+  reads 99.48, 99.85 and 97.85 kHz against 100.52, 100.86 and 99.05 kHz on the transistors, with
+  Gm 4.435, 4.879 and 3.945 uS.
+- The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
+  test.
+- The `flow` bench routed `narif_cal` in 60 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
+  at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
+- The run's four planted faults were each caught. The fault of the degeneration resistor at half
+  its length fails `gm_per_side`, node 1's grounded capacitors at node 2's size fail `cmfb_pm`, and
+  the comparator's decision with the wrong sign fails `logic_bench`. In `signoff/ota.toml`, one
+  half of the input pair drawn in the other tail's well fails LVS.
+
+The drawn transconductor has its own configuration, `signoff/ota.toml`, which in the same CI run
+gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC gain of 78.42, 80.08 and
+74.48 dB at typ, slow_cold and fast_hot. `doc/plots/ota_layout.png` shows the drawn cell (`make
+plots`). The crossings of the ranges are recorded in `doc/crossings.rst`.
+
+`signoff/pending` lists what stays open. The mismatch of `cal` at slow_cold, which CI does not
+run, is the one open item (see the datasheet's Known limitations).
 
 The table is printed by `scripts/results_table.py` from the run's `spec/values.csv` and the
-configuration.
+configurations.
 
 ## Ports
 
