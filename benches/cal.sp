@@ -10,13 +10,13 @@ Vin sd 0 dc 0 ac 1
 Vwake wake 0 {vdd}
 
 .control
-save vdd code0 code1 code2 code3 code4 cal_en cal_done bias_en rep_rst chop strobe outp outn
+save vdd code0 code1 code2 code3 code4 cal_en cal_done bias_en rep_rst chop strobe cmp outp outn
 
 * calibrate in transient
 tran 50n 68u
 let supply = v(vdd)[length(v(vdd)) - 1]
 echo > cal_levels.txt
-foreach name code0 code1 code2 code3 code4 cal_en cal_done rep_rst chop strobe
+foreach name code0 code1 code2 code3 code4 cal_en cal_done rep_rst chop strobe cmp
   let level = v($name)[length(v($name)) - 1]
   let logic = level / supply
   echo $name $&level >> cal_levels.txt

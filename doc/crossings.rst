@@ -234,9 +234,9 @@ the ota's common-mode loop" describes. At ff_wcs, where the search lands at code
 Mismatch at slow_cold
 ---------------------
 
-CI runs the mismatch of ``cal`` at typ and at fast_hot. The slow_cold mismatch was run once
-outside CI, on the extracted transconductor at revision ef6375d, with ``signoff sim
-signoff/narif.toml cal --corner slow_cold --samples 10 -j 8``.
+CI runs the mismatch of ``cal`` at typ and at fast_hot. The slow_cold mismatch is run outside CI,
+on the extracted transconductor, with ``signoff sim signoff/narif.toml cal --corner slow_cold
+--samples 10 -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -253,20 +253,40 @@ signoff/narif.toml cal --corner slow_cold --samples 10 -j 8``.
    * - 2
      - 29
      - 100.21 kHz
+   * - 3
+     - 31
+     - 99.12 kHz
    * - 4
      - 31
      - 101.47 kHz
+   * - 5
+     - 29
+     - 100.61 kHz
    * - 6
      - 30
      - 101.23 kHz
-   * - 3, 5, 7, 9, 10
-     - 
-     - no value, the held ``.ac`` finds no operating point
+   * - 7
+     - 31
+     - 100.12 kHz
    * - 8
-     - 
-     - no value, the transient stops at its first time point
+     - 30
+     - 101.65 kHz
+   * - 9
+     - 31
+     - 101.47 kHz
+   * - 10
+     - 31
+     - 100.22 kHz
 
-The four samples that ran meet the corner row, but two of them land at code 31, so slow_cold keeps
-no spare code under mismatch. Six samples gave no value. The held operating point at slow_cold is
-still fragile under mismatch after the comparator latch was set by ``.nodeset``, and this stays
-open in ``signoff/pending``.
+Every sample meets the corner row and its stretch row. Six of the ten land at code 31, so
+slow_cold keeps no spare code under mismatch.
+
+The first run of this deck, at revision ef6375d, gave no value in samples 3, 5, 7, 9 and 10,
+where the operating point of the held ``.ac`` failed, and in sample 8, where the transient stopped
+at its first time point. The comparator's SR latch had two operating points once idle, and gmin
+stepping could also carry the idle replica switches off their rails. The top now sets the
+decision high while ``cal_en`` is low, and the held states start the replica switches and the
+comparator from their logic levels by ``.nodeset``. The design note "Held operating point at
+slow_cold under mismatch" records the cause and both attempts. The operating point at the first
+time point, with the logic in reset, still converges only through ngspice's transient fallback in
+most samples.

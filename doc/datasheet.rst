@@ -548,7 +548,10 @@ Known limitations
 
 These are known and open. None of them fails a row of the specification in the run above.
 
-* The mismatch of ``cal`` at slow_cold is not part of CI. SLOW_COLD_MISMATCH
+* The mismatch of ``cal`` at slow_cold is not part of CI, because it would take CI past its time
+  budget. Run once with ``signoff sim signoff/narif.toml cal --corner slow_cold --samples 10`` on
+  the extracted transconductor, it gave 98.99 to 101.65 kHz in all ten samples, but six of them
+  land at code 31 (``doc/crossings.rst``).
 * The trim range keeps only about two spare codes at slow_cold, where the search lands at code 30,
   against the four that the design planned (trim-search record on the model). A process or
   temperature shift beyond the corners, or mismatch at slow_cold, can pin the code at 31.

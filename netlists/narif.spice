@@ -8,6 +8,12 @@ Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g vdd vss replica
 Xbias vbp bias_en_g code0_g code1_g code2_g code3_g code4_g vdd vss bias
 Xcmp capp capn strobe_g decision vdd vss strongarm
 
+* set the comparator's latch while the replica is off
+* Once the strobe stops, both states of the SR latch are operating points, and under mismatch at
+* slow_cold the solver fails on the held and asleep chip. This PMOS sets the decision high whenever
+* cal_en is low, against the NAND's two series NMOS, and is off for the whole search.
+xdecset decision cal_en_g vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * drive the switch gates from the logic
 Xbc0 code0_g code0 vdd vss sg13g2_buf_1
 Xbc1 code1_g code1 vdd vss sg13g2_buf_1

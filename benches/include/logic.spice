@@ -1,7 +1,7 @@
 * Narif calibration logic in co-simulation
 .param held=0 gates=0 gates_done=1 reset_start=0 reset_end=2.2u clock_start=1u
 .param held_code0=0 held_code1=0 held_code2=0 held_code3=0 held_code4=0
-.param held_cal_en=0 held_cal_done=1 held_rep_rst=0 held_chop=0 held_strobe=0
+.param held_cal_en=0 held_cal_done=1 held_rep_rst=0 held_chop=0 held_strobe=0 held_cmp=1
 
 .include build/logic/narif_cal_gates.spice
 
@@ -51,12 +51,30 @@ Vheld_chop chop 0 {held_chop * vdd}
 Vheld_strobe strobe 0 {held_strobe * vdd}
 .endif
 
-* The comparator's SR latch holds its last decision, which a DC solution cannot know. It finds
-* the latch half way, where it draws about 20 uA, and a noiseless transient keeps it there, so
-* the held states start it from out low. The nodeset does the same for the small-signal analyses,
-* whose operating point at slow_cold otherwise fails at some codes. A supply ramp starts the latch
+* The top sets the comparator's decision high once cal_en falls, and the held states start its
+* SR latch there (held_cmp is the level that cal records). A supply ramp starts the latch
 * unpowered instead.
 .if (held == 1 && supply_start == 1)
-.ic v(xnarif.decision)=0 v(xnarif.xcmp.qb)=1.2
-.nodeset v(xnarif.decision)=0 v(xnarif.xcmp.qb)={vdd}
+.ic v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
+.nodeset v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
+.endif
+
+* start the idle replica switches and comparator from their logic levels
+* Without them the small-signal operating point at slow_cold follows the path of gmin stepping,
+* which under mismatch can leave these gates at levels that no device drives and then fails. The
+* levels are those of the finished search: replica off, rep_rst, chop and strobe low.
+.if (held == 1 && supply_start == 1 && held_cal_en == 0)
+.nodeset v(xnarif.cal_en_g)=0 v(xnarif.rst_g)=0 v(xnarif.chop_g)=0 v(xnarif.strobe_g)=0
++ v(xnarif.xrep.xsw.enb)={vdd} v(xnarif.xrep.xsw.eni)=0 v(xnarif.xrep.xsw.rstb)={vdd}
++ v(xnarif.xrep.xsw.rsti)=0 v(xnarif.xrep.xsw.chopb)={vdd}
++ v(xnarif.xrep.xsw.x0)={vdd} v(xnarif.xrep.xsw.x0_m)={vdd} v(xnarif.xrep.xsw.x0b)=0
++ v(xnarif.xrep.xsw.s0)={vdd} v(xnarif.xrep.xsw.x1)=0 v(xnarif.xrep.xsw.x1_m)=0
++ v(xnarif.xrep.xsw.x1b)={vdd} v(xnarif.xrep.xsw.s1)=0
++ v(xnarif.xrep.xsw.ap)=0 v(xnarif.xrep.xsw.ap_m)=0 v(xnarif.xrep.xsw.a)={vdd}
++ v(xnarif.xrep.xsw.bp)={vdd} v(xnarif.xrep.xsw.bp_m)=0 v(xnarif.xrep.xsw.b)=0
++ v(xnarif.xrep.xsw.cp)={vdd} v(xnarif.xrep.xsw.cp_m)={vdd} v(xnarif.xrep.xsw.c)=0
++ v(xnarif.xrep.xsw.dp)=0 v(xnarif.xrep.xsw.dp_m)=0 v(xnarif.xrep.xsw.d)={vdd}
++ v(xnarif.xcmp.clkb)={vdd} v(xnarif.xcmp.tail)=0 v(xnarif.xcmp.pp)=0 v(xnarif.xcmp.pn)=0
++ v(xnarif.xcmp.xp)=0 v(xnarif.xcmp.xn)=0 v(xnarif.xcmp.sb)={vdd} v(xnarif.xcmp.rb)={vdd}
++ v(xnarif.xcmp.q_m)={held_cmp * vdd} v(xnarif.xcmp.qb_m)={(1 - held_cmp) * vdd}
 .endif

@@ -99,8 +99,10 @@ gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC gain o
 74.48 dB at typ, slow_cold and fast_hot. `doc/plots/ota_layout.png` shows the drawn cell (`make
 plots`). The crossings of the ranges are recorded in `doc/crossings.rst`.
 
-`signoff/pending` lists what stays open. The mismatch of `cal` at slow_cold, which CI does not
-run, is the one open item (see the datasheet's Known limitations).
+`signoff/pending` is empty, because every row is met and every part of the specification is
+built. The mismatch of `cal` at slow_cold is run outside CI and is recorded in `doc/crossings.rst`
+(98.99 to 101.65 kHz in all ten samples, six of them at code 31). The datasheet's Known
+limitations lists what else stays open.
 
 The table is printed by `scripts/results_table.py` from the run's `spec/values.csv` and the
 configurations.
@@ -118,7 +120,8 @@ configurations.
 | `code[4:0]`, `cal_done` | out | held trim code, search finished |
 
 The top netlist `narif` (`netlists/narif.spice`) takes the logic's outputs before the kit's
-buffers that drive the switch gates, and returns the comparator's decision through a buffer.
+buffers that drive the switch gates, and returns the comparator's decision through a buffer. While
+`cal_en` is low, one PMOS holds that decision high, so the idle comparator's latch has one state.
 
 ## Building and testing
 
