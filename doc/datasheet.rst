@@ -139,7 +139,7 @@ Electrical characteristics
 
 The table lists every row of the specification and of the project at each corner, with its limit.
 Every figure comes from one ``signoff run signoff/narif.toml`` on a clean clone of revision
-1e2d114, the run of the project's CI, which ended SIGNOFF PASS. The README carries the same
+ef8d940, the run of the project's CI, which ended SIGNOFF PASS. The README carries the same
 table.
 
 .. list-table::
@@ -233,7 +233,7 @@ table.
      - <= 1 uA
      -
      -
-     - 0.6438
+     - 0.6444
      - transistors
      - schematic
    * - cmfb_pm
@@ -261,7 +261,7 @@ table.
      - <= 20 us
      - 4.876
      - 5.829
-     - 4.232
+     - 4.233
      - transistors
      - schematic
    * - model_fc
@@ -377,7 +377,8 @@ reset.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``), with
 the kit's clock-gate cell kept as a library cell. Each corner of the routed block is timed alone
-with its extracted parasitics and a 5% derate. In the same run the flow routed the block with no violation in 60 s.
+with its extracted parasitics and a 5% derate. In the same run the flow routed the block with no
+violation in 51 s.
 
 .. list-table::
    :header-rows: 1
@@ -524,12 +525,12 @@ Plots
 .. figure:: plots/response.png
 
    Frequency response after calibration at the three corners, from ``signoff sim`` of ``cal`` on
-   the schematic with the extracted transconductor (the CI run of 1e2d114).
+   the schematic with the extracted transconductor (the CI run of ef8d940).
 
 .. figure:: plots/wake.png
 
    Differential output through sleep and wake at typ with 50 mV at the input, from ``signoff
-   sim`` of ``wake`` (the CI run of 1e2d114).
+   sim`` of ``wake`` (the CI run of ef8d940).
 
 .. figure:: plots/thd_amplitude.png
 

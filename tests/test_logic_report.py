@@ -71,59 +71,33 @@ def test_bench_results_reject_garbled_xml(bench_files):
         logic.read_bench_results(results, checks)
 
 
-def test_bench_results_reject_zero_tests(bench_files):
+BOTH_PASSED = {"search_every_target": "passed", "reset_during_search": "passed"}
+FIRST_FAILED = {"search_every_target": "failed", "reset_during_search": "passed"}
+
+
+@pytest.mark.parametrize(
+    "outcomes, counts, message",
+    [
+        ({}, {}, "no test ran"),
+        ({"search_every_target": "passed"}, {"search_every_target": (300, 0)}, "reset_during_search: not run"),
+        (
+            {"search_every_target": "passed", "reset_during_search": "skipped"},
+            {"search_every_target": (300, 0)},
+            "skipped",
+        ),
+        (FIRST_FAILED, {"reset_during_search": (70, 0)}, "without reaching its end"),
+        (FIRST_FAILED, {"search_every_target": (300, 0), "reset_during_search": (70, 0)}, "no failed check"),
+        (BOTH_PASSED, {"search_every_target": (300, 4), "reset_during_search": (70, 0)}, "passed with 4"),
+        (BOTH_PASSED, {"search_every_target": (0, 0), "reset_during_search": (70, 0)}, "no check ran"),
+    ],
+    ids=["zero_tests", "test_not_run", "skipped_test", "crashed_test", "failure_without_failed_check",
+         "pass_with_failed_checks", "zero_checks"],
+)
+def test_bench_results_reject_inconsistent_outcomes(bench_files, outcomes, counts, message):
     results, checks = bench_files
-    write_results(results, {})
-    write_checks(checks, {})
-    with pytest.raises(LogicBenchError, match="no test ran"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_a_test_that_did_not_run(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "passed"})
-    write_checks(checks, {"search_every_target": (300, 0)})
-    with pytest.raises(LogicBenchError, match="reset_during_search: not run"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_a_skipped_test(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "passed", "reset_during_search": "skipped"})
-    write_checks(checks, {"search_every_target": (300, 0)})
-    with pytest.raises(LogicBenchError, match="skipped"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_a_crashed_test(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "failed", "reset_during_search": "passed"})
-    write_checks(checks, {"reset_during_search": (70, 0)})
-    with pytest.raises(LogicBenchError, match="without reaching its end"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_a_failure_with_no_failed_check(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "failed", "reset_during_search": "passed"})
-    write_checks(checks, {"search_every_target": (300, 0), "reset_during_search": (70, 0)})
-    with pytest.raises(LogicBenchError, match="no failed check"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_a_pass_with_failed_checks(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "passed", "reset_during_search": "passed"})
-    write_checks(checks, {"search_every_target": (300, 4), "reset_during_search": (70, 0)})
-    with pytest.raises(LogicBenchError, match="passed with 4"):
-        logic.read_bench_results(results, checks)
-
-
-def test_bench_results_reject_zero_checks(bench_files):
-    results, checks = bench_files
-    write_results(results, {"search_every_target": "passed", "reset_during_search": "passed"})
-    write_checks(checks, {"search_every_target": (0, 0), "reset_during_search": (70, 0)})
-    with pytest.raises(LogicBenchError, match="no check ran"):
+    write_results(results, outcomes)
+    write_checks(checks, counts)
+    with pytest.raises(LogicBenchError, match=message):
         logic.read_bench_results(results, checks)
 
 

@@ -56,14 +56,15 @@ Vheld_strobe strobe 0 {held_strobe * vdd}
 * unpowered instead.
 .if (held == 1 && supply_start == 1)
 .ic v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
-.nodeset v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
 .endif
 
 * start the idle replica switches and comparator from their logic levels
-* Without them the small-signal operating point at slow_cold follows the path of gmin stepping,
-* which under mismatch can leave these gates at levels that no device drives and then fails. The
-* levels are those of the finished search: replica off, rep_rst, chop and strobe low.
-.if (held == 1 && supply_start == 1 && held_cal_en == 0)
+* Without them the operating point at slow_cold follows the path of gmin stepping, which under
+* mismatch can leave these gates at levels that no device drives and then fails. The levels are
+* those of the replica off, with rep_rst, chop and strobe low. They hold in every held state after
+* the search, and at the first time point of a co-simulation, where the logic's outputs are still low.
+.if (supply_start == 1 && held_cal_en == 0)
+.nodeset v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
 .nodeset v(xnarif.cal_en_g)=0 v(xnarif.rst_g)=0 v(xnarif.chop_g)=0 v(xnarif.strobe_g)=0
 + v(xnarif.xrep.xsw.enb)={vdd} v(xnarif.xrep.xsw.eni)=0 v(xnarif.xrep.xsw.rstb)={vdd}
 + v(xnarif.xrep.xsw.rsti)=0 v(xnarif.xrep.xsw.chopb)={vdd}

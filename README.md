@@ -41,7 +41,7 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
-1e2d114, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
+ef8d940, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
 extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
 simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
 because not every block is drawn, and labels the figures of the project's command benches
@@ -61,11 +61,11 @@ specification's, and the datasheet (`doc/datasheet.rst`) carries the same table.
 | wake | <= 25 us | 14.06 | 14.82 | 13.35 | transistors | schematic |
 | noise | <= 150 uVrms | 101.7 | 103 | 107.5 | transistors | schematic |
 | idd_active | <= 180 uA | 19.97 |  |  | transistors | schematic |
-| idd_pd | <= 1 uA |  |  | 0.6438 | transistors | schematic |
+| idd_pd | <= 1 uA |  |  | 0.6444 | transistors | schematic |
 | cmfb_pm | >= 45 deg | 67.69 | 73.04 | 61.65 | transistors | schematic |
 | boost_n_pm | >= 45 deg | 78.64 | 79.78 | 77.48 | transistors | schematic |
 | boost_p_pm | >= 45 deg | 69.43 | 71.72 | 67.15 | transistors | schematic |
-| startup | <= 20 us | 4.876 | 5.829 | 4.232 | transistors | schematic |
+| startup | <= 20 us | 4.876 | 5.829 | 4.233 | transistors | schematic |
 | model_fc | <= 3 % | 1.038 | 1.003 | 1.203 | model against the transistors | schematic |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | configured |
@@ -87,7 +87,7 @@ row for mismatch is missed. The stretch rows gate nothing.
   Gm 4.435, 4.879 and 3.945 uS.
 - The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
   test.
-- The `flow` bench routed `narif_cal` in 60 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
+- The `flow` bench routed `narif_cal` in 51 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
   at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
 - The run's four planted faults were each caught. The fault of the degeneration resistor at half
   its length fails `gm_per_side`, node 1's grounded capacitors at node 2's size fail `cmfb_pm`, and

@@ -106,3 +106,13 @@ These match the CI figures of the previous revision. Codes 14 and 4 end the sear
 so at typ and fast_hot the PMOS did not have to flip the latch in these runs.
 
 Six samples of ten land at code 31, so slow_cold keeps no spare code under mismatch.
+
+## First time point of the calibration
+
+With the comparator's decision set by `xdecset`, the first operating point of `cal` at slow_cold
+(logic outputs still low before Icarus runs, so the replica is off) converged only through the
+transient fallback in the CI run of ef8d940, where it had converged by gmin stepping before. The
+same replica and comparator nodeset now applies there too, because those levels are the ones the
+circuit has at that point. `signoff sim signoff/narif.toml cal --corner slow_cold --samples 0 -j 1`
+then converged by dynamic gmin stepping and gave the same 100.84 kHz at code 30. At typ it gave
+102.11 kHz at code 14, as before.
