@@ -147,8 +147,9 @@ the logic in kit cells for the power-down bench, the transconductor's layout in
 `build/layout/ota.gds` (with `$PYTHON_EXE`, a Python that has the klayout module) and the
 Verilog-A model in `build/model/narif_biquad.osdi`. Records too long for CI run on the model with
 `make thd-sweep` and `make trim-search`, which write `doc/records/`. `make flow` takes the
-calibration logic through the stock flow alone, `make logic` runs its testbenches, and `make area`
-prints the area estimate. `.ci/run` installs what is missing and runs
+calibration logic through the stock flow alone, `make logic` runs its testbenches, `make area`
+prints the area estimate, `make offset` runs the offset bench over 10 mismatch samples, and `make
+datasheet-plots` draws the datasheet's response and wake plots from a run's folders. `.ci/run` installs what is missing and runs
 `make test`.
 
 ## Repository
