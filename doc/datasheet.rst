@@ -139,7 +139,7 @@ Electrical characteristics
 
 The table lists every row of the specification and of the project at each corner, with its limit.
 Every figure comes from one ``signoff run signoff/narif.toml`` on a clean clone of revision
-ef8d940, the run of the project's CI, which ended SIGNOFF PASS. The README carries the same
+5a46bc5, the run of the project's CI, which ended SIGNOFF PASS. The README carries the same
 table.
 
 .. list-table::
@@ -359,10 +359,12 @@ Untrimmed output offset
 -----------------------
 
 Narif has no offset trim. With both inputs shorted at 0.4 V and the code from the ``.ac`` search,
-the differential output offset over 10 fixed-seed mismatch samples at typ is a mean of -0.15 mV and a sigma of 3.44 mV, from -5.53 to 6.42 mV. The
-figures come from ``signoff sim signoff/narif.toml offset --corner typ --samples 10 -j 1`` on the schematic with the extracted transconductor, and from
-``scripts/offset_stats.py`` on that run (``make offset`` runs both). Because the filter has a DC
-gain of one, this is also about the input-referred offset.
+the differential output offset over 10 fixed-seed mismatch samples at typ has a mean of -0.15 mV
+and a sigma of 3.44 mV, from -5.53 to 6.42 mV. The figures come from ``signoff sim
+signoff/narif.toml offset --corner typ --samples 10 -j 1`` at revision 5a46bc5, on the schematic
+with the extracted transconductor, and from ``scripts/offset_stats.py`` on that run (``make
+offset`` runs both). Because the filter has a DC gain of one, this is also about the
+input-referred offset.
 
 Calibration logic
 -----------------
@@ -378,7 +380,7 @@ reset.
 The logic is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``), with
 the kit's clock-gate cell kept as a library cell. Each corner of the routed block is timed alone
 with its extracted parasitics and a 5% derate. In the same run the flow routed the block with no
-violation in 51 s.
+violation in 47 s.
 
 .. list-table::
    :header-rows: 1
@@ -525,12 +527,12 @@ Plots
 .. figure:: plots/response.png
 
    Frequency response after calibration at the three corners, from ``signoff sim`` of ``cal`` on
-   the schematic with the extracted transconductor (the CI run of ef8d940).
+   the schematic with the extracted transconductor (the CI run of 5a46bc5).
 
 .. figure:: plots/wake.png
 
    Differential output through sleep and wake at typ with 50 mV at the input, from ``signoff
-   sim`` of ``wake`` (the CI run of ef8d940).
+   sim`` of ``wake`` (the CI run of 5a46bc5).
 
 .. figure:: plots/thd_amplitude.png
 
@@ -568,3 +570,5 @@ These are known and open. None of them fails a row of the specification in the r
   estimated wire loads, and the area of the whole filter is an estimate.
 * The noise of the calibration itself is not simulated, because ngspice devices are silent in
   transient.
+* In the ``startup`` bench, the operating point of the chip before a supply ramp from 0 V converges
+  only through ngspice's transient fallback, which signoff notes in every run.

@@ -41,7 +41,7 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
-ef8d940, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
+5a46bc5, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
 extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
 simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
 because not every block is drawn, and labels the figures of the project's command benches
@@ -87,7 +87,7 @@ row for mismatch is missed. The stretch rows gate nothing.
   Gm 4.435, 4.879 and 3.945 uS.
 - The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
   test.
-- The `flow` bench routed `narif_cal` in 51 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
+- The `flow` bench routed `narif_cal` in 47 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
   at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
 - The run's four planted faults were each caught. The fault of the degeneration resistor at half
   its length fails `gm_per_side`, node 1's grounded capacitors at node 2's size fail `cmfb_pm`, and
