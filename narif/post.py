@@ -67,11 +67,14 @@ def supply_voltage():
 
 
 def code_from_levels(levels, vdd):
-    """The 5-bit code from the logic's output levels code4 .. code0."""
+    """The 5-bit code from the levels of code4 .. code0."""
+    missing = [f"code{bit}" for bit in range(5) if f"code{bit}" not in levels]
+    if missing:
+        raise MeasureError(f"no level for {', '.join(missing)}")
     code = 0
     for bit in range(5):
         level = levels[f"code{bit}"]
-        if 0.2 * vdd < level < 0.8 * vdd:
+        if 0.1 * vdd < level < 0.9 * vdd:
             raise MeasureError(f"code{bit} sits at {level:.3f} V, neither 0 nor 1")
         code |= int(level > vdd / 2) << bit
     return code

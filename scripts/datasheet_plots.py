@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from narif.measure import MeasureError  # noqa: E402
-from narif.post import read_pairs, read_table  # noqa: E402
+from narif.post import code_from_levels, read_pairs, read_table  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 
@@ -24,8 +24,7 @@ def response(runs, label, path):
         folder = Path(runs.format(bench="cal", corner=corner))
         freq, (gain,) = read_table(folder / "cal_ac.txt", 1, complex_values=True)
         levels = read_pairs(folder / "cal_levels.txt")
-        supply = max(levels[f"code{bit}"] for bit in range(5))
-        code = sum(round(levels[f"code{bit}"] / supply) << bit for bit in range(5)) if supply > 0 else 0
+        code = code_from_levels(levels, levels["cal_done"])
         for plot in (axis, zoom):
             plot.semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{corner}, code {code}")
         print(f"response: {corner} code {code}")

@@ -138,31 +138,20 @@ def test_reset_log_rejects_a_missing_log(tmp_path):
         logic.read_reset_log(tmp_path / "reset.log")
 
 
-def test_reset_log_rejects_a_run_that_stopped_early(tmp_path):
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("reset with the clock held: 792 bits checked, 0 unknown, 0 wrong so far\n", "0 total lines"),
+        ("reset test: 100 bits checked, 0 unknown, 0 wrong\n" * 2, "2 total lines"),
+        ("reset test: 0 bits checked, 0 unknown, 0 wrong\n", "no bit checked"),
+        ("reset test: 40392 bits checked, x unknown, 0 wrong\n", "total lines"),
+    ],
+    ids=["stopped_early", "two_totals", "zero_bits", "garbled_total"],
+)
+def test_reset_log_rejects_a_bad_log(tmp_path, text, message):
     log = tmp_path / "reset.log"
-    log.write_text("reset with the clock held: 792 bits checked, 0 unknown, 0 wrong so far\n")
-    with pytest.raises(LogicBenchError, match="0 total lines"):
-        logic.read_reset_log(log)
-
-
-def test_reset_log_rejects_two_totals(tmp_path):
-    log = tmp_path / "reset.log"
-    log.write_text("reset test: 100 bits checked, 0 unknown, 0 wrong\n" * 2)
-    with pytest.raises(LogicBenchError, match="2 total lines"):
-        logic.read_reset_log(log)
-
-
-def test_reset_log_rejects_zero_bits(tmp_path):
-    log = tmp_path / "reset.log"
-    log.write_text("reset test: 0 bits checked, 0 unknown, 0 wrong\n")
-    with pytest.raises(LogicBenchError, match="no bit checked"):
-        logic.read_reset_log(log)
-
-
-def test_reset_log_rejects_a_garbled_total(tmp_path):
-    log = tmp_path / "reset.log"
-    log.write_text("reset test: 40392 bits checked, x unknown, 0 wrong\n")
-    with pytest.raises(LogicBenchError):
+    log.write_text(text)
+    with pytest.raises(LogicBenchError, match=message):
         logic.read_reset_log(log)
 
 

@@ -91,21 +91,7 @@ def test_resistance_refuses_a_negative_conductance():
         fit.resistance(-1e-9)
 
 
-# code and netlist readers
-
-
-def test_trim_code_reads_the_bits_in_order():
-    levels = {"code0": 1.2, "code1": 0.0, "code2": 1.2, "code3": 1.2, "code4": 0.0}
-    assert fit.trim_code(levels, 1.2) == 13
-    reversed_levels = {f"code{bit}": levels[f"code{4 - bit}"] for bit in range(5)}
-    assert fit.trim_code(reversed_levels, 1.2) == 22
-
-
-def test_trim_code_refuses_a_missing_or_middle_level():
-    with pytest.raises(MeasureError, match="code4"):
-        fit.trim_code({"code0": 0, "code1": 0, "code2": 0, "code3": 0}, 1.2)
-    with pytest.raises(MeasureError, match="neither"):
-        fit.trim_code({"code0": 0.6, "code1": 0, "code2": 0, "code3": 0, "code4": 0}, 1.2)
+# netlist readers
 
 
 NETLIST = """* test

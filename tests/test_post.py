@@ -86,6 +86,15 @@ def test_cal_fails_when_the_search_did_not_finish(tmp_path, vdd):
         post.cal(tmp_path)
 
 
+def test_cal_fails_on_a_missing_bit(tmp_path, vdd):
+    write_cal(tmp_path, 13, 100e3)
+    levels = post.read_pairs(tmp_path / "cal_levels.txt")
+    del levels["code4"]
+    write_pairs(tmp_path / "cal_levels.txt", levels)
+    with pytest.raises(MeasureError, match="code4"):
+        post.cal(tmp_path)
+
+
 def test_cal_fails_on_a_level_between_rails(tmp_path, vdd):
     write_cal(tmp_path, 13, 100e3)
     levels = post.read_pairs(tmp_path / "cal_levels.txt")

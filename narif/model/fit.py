@@ -71,20 +71,6 @@ def resistance(conductance):
     return 1.0 / conductance
 
 
-def trim_code(levels, vdd):
-    """The 5-bit code from the levels of the held code sources, code0 to code4."""
-    missing = [f"code{bit}" for bit in range(5) if f"code{bit}" not in levels]
-    if missing:
-        raise MeasureError(f"trim_code: no level for {', '.join(missing)}")
-    code = 0
-    for bit in range(5):
-        level = levels[f"code{bit}"]
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise MeasureError(f"trim_code: code{bit} sits at {level:.3f} V, neither 0 nor 1")
-        code |= int(level > vdd / 2) << bit
-    return code
-
-
 NETLIST_LINE = re.compile(r"^[Xx]\S*\s")
 
 

@@ -130,7 +130,7 @@ def search(setup):
 
 
 def read_search(folder, vdd):
-    code = fit.trim_code(post.read_pairs(folder / "search_code.txt"), vdd)
+    code = post.code_from_levels(post.read_pairs(folder / "search_code.txt"), vdd)
     freq, (response,) = post.read_table(folder / "search_ac.txt", 1, complex_values=True)
     return code, measure.corner_frequency(freq, response)
 
