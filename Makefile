@@ -114,6 +114,22 @@ trim-search: all build/extracted/ota.spice
 	$(PYTHON) -m narif.model.records trim-search doc/records/trim_search.md
 	$(PYTHON) scripts/plot_records.py
 
+# corner drift after calibration on the whole circuit, about 20 CPU-minutes, into doc/records
+DRIFT := build/sim/drift
+.PHONY: drift
+drift: all
+	signoff sim benches/records/records.toml drift --corner typ --samples 0 -j 1 --out $(DRIFT)/typ
+	signoff sim benches/records/records.toml drift --corner typ --at temp=0 --samples 0 -j 1 --out $(DRIFT)/typ_0c
+	signoff sim benches/records/records.toml drift --corner typ --at temp=70 --samples 0 -j 1 --out $(DRIFT)/typ_70c
+	signoff sim benches/records/records.toml drift --corner slow_cold --samples 0 -j 1 --out $(DRIFT)/slow_cold
+	signoff sim benches/records/records.toml drift --corner fast_hot --samples 0 -j 1 --out $(DRIFT)/fast_hot
+	$(PYTHON) scripts/drift_record.py doc/records/drift.md \
+	  "typ, calibrated at 27 C" $(DRIFT)/typ/spec/drift/typ \
+	  "typ, calibrated at 0 C" "$$(ls -d $(DRIFT)/typ_0c/spec/drift/typ*)" \
+	  "typ, calibrated at 70 C" "$$(ls -d $(DRIFT)/typ_70c/spec/drift/typ*)" \
+	  "slow_cold, calibrated at 0 C" $(DRIFT)/slow_cold/spec/drift/slow_cold \
+	  "fast_hot, calibrated at 70 C" $(DRIFT)/fast_hot/spec/drift/fast_hot
+
 # measurement tests, then every configuration, then what stays open
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -29,5 +29,12 @@ reset
 ac dec 50 1k 1meg
 let h = v(outp) - v(outn)
 wrdata cal_ac.txt h
+
+* the same code with the 25 kHz banks in, from the passband
+alterparam fsel = 1
+reset
+ac dec 50 100 1meg
+let h = v(outp) - v(outn)
+wrdata cal_ac25.txt h
 .endc
 .end

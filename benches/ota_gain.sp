@@ -1,8 +1,8 @@
 Narif transconductor DC gain
 
 * trim code and its bits
-* The sweep runs codes 0, 13 and 31. The saturation margins are taken at code, which a run can set
-* (signoff sim --at code=N) and which defaults to 31, where the headroom is least.
+* The sweep runs codes 0, 11 (where typ lands) and 31. The saturation margins are taken at code,
+* which a run can set (signoff sim --at code=N) and which defaults to 31, where the headroom is least.
 .param code=31
 .csparam margin_code={code}
 .param bit0={code - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)}
@@ -39,8 +39,8 @@ Lfbn outn inp 1e15
 Xdut inp inn outp outn vcm cm cm vbp nb nb pb pb en vdd 0 ota
 
 * node 2 as in the biquad, with the ADC driver
-XC2a outp outn cap_cmim w=55.45u l=55.45u
-XC2b outn outp cap_cmim w=55.45u l=55.45u
+XC2a outp outn cap_cmim w=55.9u l=55.9u
+XC2b outn outp cap_cmim w=55.9u l=55.9u
 XC2p outp 0 cap_cmim w=25.75u l=25.75u
 XC2n outn 0 cap_cmim w=25.75u l=25.75u
 XW2p outp 0 cparasitic c=30f
@@ -94,7 +94,7 @@ set margin_code = "$&margin_code"
 save inp inn outp outn inp2 inn2 voutp2#branch
 
 * the output pole sits near 10 Hz, so start at 1 mHz
-foreach k 00 13 31
+foreach k 00 11 31
   alterparam code = $k
   reset
   ac dec 10 1m 100meg

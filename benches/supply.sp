@@ -13,7 +13,7 @@ Vwake wake 0 {awake * vdd}
 .include benches/include/search.spice
 
 .control
-save i(Vdd)
+save i(Vdd) i(Vvcm)
 
 * awake with the code held, averaged once settled
 tran 50n 40u 20u
@@ -27,6 +27,15 @@ alterparam awake = 0
 reset
 tran 50n 16u 6u
 let idd = -i(Vdd)
+let ivcm = -i(Vvcm)
 wrdata supply_pd.txt idd
+wrdata supply_vcm.txt ivcm
+
+* the vcm reference again with fsel high
+alterparam fsel = 1
+reset
+tran 50n 16u 6u
+let ivcm = -i(Vvcm)
+wrdata supply_vcm25.txt ivcm
 .endc
 .end

@@ -20,5 +20,12 @@ echo cycles 4 >> thd_settings.txt
 tran 100n 500u 0 100n
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout
+
+* the same input with the 25 kHz banks in
+alterparam fsel = 1
+reset
+tran 100n 500u 0 100n
+let vout = v(outp) - v(outn)
+wrdata thd_out25.txt vout
 .endc
 .end

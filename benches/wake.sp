@@ -42,5 +42,14 @@ tran 50n 45u
 let vout = v(outp) - v(outn)
 wrdata wake_asleep.txt vout
 echo asleep 5e-6 >> wake_events.txt
+
+* the same start with the 25 kHz banks in, recorded apart
+* An ideal Butterworth at 25 kHz takes 42 us to reach 1%, so the record runs 100 us past the edge.
+alterparam fsel = 1
+reset
+tran 50n 105u
+let vout = v(outp) - v(outn)
+wrdata wake25_asleep.txt vout
+echo asleep 5e-6 > wake25_events.txt
 .endc
 .end

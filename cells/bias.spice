@@ -11,8 +11,9 @@ xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp1 pgate pgate vdd vdd sg13_lv_pmos w=12.8u l=2u ng=2
 * K = 4 units of xmp1 in their own well, body on the source to keep n out of I R
 xmp2 ncas pgate rsrc rsrc sg13_lv_pmos w=51.2u l=2u ng=8
-* Iref = 0.40 uA and Inom = 0.80 uA at typ
-xres vdd rsrc vss rppd w=0.5u l=249u
+* Iref = 0.44 uA and Inom = 0.88 uA at typ, 10% above the devices' design current. Typ then lands
+* at code 11, fast_hot at 2 and ff with wcs passives at 29, two codes from either end.
+xres vdd rsrc vss rppd w=0.5u l=228u
 * the loop doubles their mismatch into Iref, so 100 um2 each for 3% sigma
 xmn1 m1src ngate vss vss sg13_lv_nmos w=6.4u l=16u ng=4
 xmn2 ngate ngate vss vss sg13_lv_nmos w=6.4u l=16u ng=4

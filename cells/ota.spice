@@ -22,13 +22,14 @@ xmb4_bot mb4 copy_gate vss vss sg13_lv_nmos w=0.5u l=20u
 
 * vrefn self-cascode on its own I/4
 * The bottom sits in moderate inversion and the wide top deep in weak inversion, so vrefn rises only
-* 50 mV from code 0 to 31 at fast_hot. It must stay above the sinks' saturation voltage at code 0 and
-* leave the NMOS cascodes 50 mV beyond theirs at code 31.
+* about 50 mV from code 0 to 31 at fast_hot. The 27.5u bottom leaves the sinks 50 mV beyond their
+* saturation voltage at code 2, where fast_hot lands, and the NMOS cascodes about 25 mV at code 30,
+* where ff with wcs passives lands.
 * Fed from a top-source unit on vbtop. A third I/4 feed on vbp stopped the operating point of the
 * asleep chip at slow_cold.
 xmb5 vrefn_gate vbtop vdd vdd sg13_lv_pmos w=6u l=5u
 xrefn_top vrefn_gate vrefn_gate vrefn vss sg13_lv_nmos w=120u l=1u ng=12
-xrefn_bot vrefn vrefn_gate vss vss sg13_lv_nmos w=3u l=15u
+xrefn_bot vrefn vrefn_gate vss vss sg13_lv_nmos w=3u l=27.5u
 
 * PMOS self-cascode puts vrefp 0.2 V below vdd
 xrefp_top vrefp_gate vrefp_gate vrefp vdd sg13_lv_pmos w=8u l=1u

@@ -22,6 +22,12 @@ KEEPER_CURRENT = 0.27e-6
 DETECTOR_CURRENT = 1.65e-6
 
 INOM = 0.80e-6
+
+# The trim centring lifts Inom above the devices' design current, so the codes where the corners
+# land sit two from either end. The DAC at typ gives these currents (half of each in a copy of the
+# diode, at code 0).
+TRIM_LIFT = 1.104
+RESISTOR_SWEEP = {249e-6: 0.800e-6, 234e-6: 0.858e-6, 228e-6: 0.8835e-6}
 FIXED_UNITS = 31
 BIT_UNITS = (2, 4, 8, 16, 32)
 UNIT_LENGTH = 8e-6
@@ -81,7 +87,11 @@ def main():
     print(f"  I R = n UT {delta:.2f} = {N_UT * delta * 1e3:.1f} mV, "
           f"R = {resistance / 1e3:.0f} kOhm")
     print(f"  rppd {RPPD_WIDTH * 1e6:.1f}u wide and {rppd_length(resistance) * 1e6:.0f}u long")
-    print("  the cell carries 249u, where the typ DAC sweep gives Inom = 0.800 uA")
+    lengths = sorted(RESISTOR_SWEEP)
+    currents = [RESISTOR_SWEEP[length] for length in lengths]
+    lifted = float(np.interp(-TRIM_LIFT * INOM, [-current for current in currents], lengths))
+    print(f"  Inom {TRIM_LIFT:.3f} times {INOM * 1e6:.2f} uA for the trim centring: "
+          f"{lifted * 1e6:.0f}u from the typ DAC sweep, and the cell carries 228u")
     print(f"  gm R of xmp2 {gm_r:.2f}, loop gain {loop_gain:.2f}")
 
     # size the NMOS pair for the spread of Iref

@@ -35,9 +35,14 @@ CORNERS = {
 # NMOS booster holds the folding node
 OUTPUT_CM = {"typ": 0.40, "slow_cold": 0.41, "fast_hot": 0.39, "ss_bcs": 0.41, "ff_wcs": 0.39}
 CASCODE_MARGIN = 0.05
+SINK_MARGIN = 0.05
 BOOSTER_OFFSET = 0.007
 VREFN_TOP = "w=120u l=1u ng=12"
-VREFN_BOTTOM_LENGTHS = (10, 12.5, 15, 17.5, 20)
+VREFN_BOTTOM_LENGTHS = (20, 22.5, 25, 27.5, 30)
+
+# Codes that each corner's calibration lands on (cal after the trim centring, ff_wcs from the
+# crossing run). The sinks need their room at the lowest, the NMOS cascodes theirs at the highest.
+LANDING_CODES = {"typ": (10, 12), "slow_cold": (25, 28), "fast_hot": (2, 3), "ff_wcs": (28, 29)}
 
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
@@ -212,12 +217,17 @@ def references(folder):
 def vrefn_reference(folder):
     """Bottom length of the vrefn self-cascode, fed from vbp through the real bias cell at each corner."""
     print(f"vrefn self-cascode on its own I/4 from vbtop, top {VREFN_TOP}, bottom 3u wide")
-    print(f"  NMOS cascode margin at code 31 less {CASCODE_MARGIN * 1e3:.0f} mV, and sink margin at code 0 (mV)")
+    print(
+        f"  sink margin at each corner's lowest landing code less {SINK_MARGIN * 1e3:.0f} mV, and NMOS "
+        f"cascode margin at its highest less {CASCODE_MARGIN * 1e3:.0f} mV (mV)"
+    )
     shutil.copy(ROOT / "cells" / "bias.spice", folder / "bias.spice")
-    scores = {length: [] for length in VREFN_BOTTOM_LENGTHS}
-    for corner in OUTPUT_CM:
+    sinks = {length: [] for length in VREFN_BOTTOM_LENGTHS}
+    cascodes = {length: [] for length in VREFN_BOTTOM_LENGTHS}
+    lowest_of_all = min(low for low, _ in LANDING_CODES.values())
+    for corner, (lowest, highest) in LANDING_CODES.items():
         supply = CORNERS[corner][4]
-        for code in (0, 31):
+        for code in (lowest, highest):
             bits = "".join(f"vc{k} c{k} 0 {supply * ((code >> k) & 1)}\n" for k in range(5))
             branches = "".join(
                 f"xf{k} g{k} vbtop vdd vdd sg13_lv_pmos w=6u l=5u\n"
@@ -251,15 +261,25 @@ def vrefn_reference(folder):
             line = f"  {corner:9s} code {code:2d}:"
             for length, level in zip(VREFN_BOTTOM_LENGTHS, levels):
                 fold = level - BOOSTER_OFFSET
-                if code == 31:
+                if code == highest:
                     margin = OUTPUT_CM[corner] - fold - cascode - CASCODE_MARGIN
+                    cascodes[length].append(margin)
                 else:
-                    margin = fold - sink
-                scores[length].append(margin)
+                    margin = fold - sink - SINK_MARGIN
+                    if code == lowest_of_all:
+                        sinks[length].append(margin)
                 line += f"  l={length}u {level * 1e3:4.0f} mV ({margin * 1e3:+4.0f})"
             print(line)
-    best = max(VREFN_BOTTOM_LENGTHS, key=lambda length: min(scores[length]))
-    print(f"  take l = {best}u: the smaller of the two margins is at least {min(scores[best]) * 1e3:.0f} mV")
+    # The shortest bottom that gives the sinks their margin at the lowest code of all leaves the
+    # cascodes the most. Slow_cold's sinks then keep less than the bar at its own codes, because vrefn
+    # falls there faster than their saturation voltage.
+    enough = [length for length in VREFN_BOTTOM_LENGTHS if min(sinks[length]) >= 0]
+    best = enough[0] if enough else VREFN_BOTTOM_LENGTHS[-1]
+    print(
+        f"  take l = {best}u: sinks at code {lowest_of_all} {min(sinks[best]) * 1e3:+.0f} mV and cascodes "
+        f"{min(cascodes[best]) * 1e3:+.0f} mV beyond their bars in this estimate"
+    )
+    print("  ota_gain on the drawn cell is the judge: sink 56 mV at fast_hot code 2, NMOS cascode 24 mV at ff_wcs code 29")
 
 
 def boosters(folder):

@@ -122,6 +122,44 @@ At ff_wcs the whole circuit calibrates at code 31 with 101.92 kHz (``signoff sim
 benches/blocks/blocks.toml cal --corner ff_wcs -j 1``), so that crossing has no code spare. Its
 THD is -61.70 dB with the code search of ``thd`` landing on code 30 (same command with ``thd``).
 
+Calibration after the trim centring
+-----------------------------------
+
+With the bias resistor at 228u, ``cal_th`` at 143.9 mV and C1 and C2 resized for Q, the whole
+circuit calibrates at both fast and hot crossings with codes to spare. These runs use
+``cal_residue``, the copy of ``cal`` that also prints the strobe residues, with the transconductor
+as its drawn and extracted cell: ``signoff sim benches/blocks/blocks.toml cal_residue --corner
+CROSSING --samples 0 -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - fc
+     - Decision point
+   * - fast_hot_low
+     - 2
+     - 99.21 kHz
+     - code 2.77
+   * - ss_bcs
+     - 2
+     - 99.23 kHz
+     - code 2.37
+   * - ff_wcs
+     - 29
+     - 101.82 kHz
+     - code 29.61
+
+ff_wcs is the top of the trim, 0.39 of a code below 30. Slow transistors at 1.14 V and 70 C with
+wcs passives land at code 28 with 100.15 kHz, and that point is a row of the project (``signoff
+sim signoff/narif.toml cal --corner slow_cold --at temp=70``). ss_bcs is the bottom of the trim,
+0.37 of a code above 2, and there ``ota_gain`` at code 2 leaves the sinks only 35.8 mV, against
+the project's bar of 50 mV (design note "Sink margin at the lowest code").
+With the same settings, ``ota_gain`` at ff_wcs and code 29 gives 23.7 mV of margin on the NMOS
+cascodes, 84.2 mV on the sinks and 74.15 dB of gain (``--at code=29``). The table above, from
+before the move, is kept as it was measured.
+
 Replica switches and comparator
 -------------------------------
 
@@ -290,3 +328,24 @@ comparator from their logic levels by ``.nodeset``. The design note "Held operat
 slow_cold under mismatch" records the cause and both attempts. The operating point at the first
 time point, with the logic in reset, still converges only through ngspice's transient fallback in
 most samples.
+
+Mismatch at slow_cold after the trim centring
+---------------------------------------------
+
+``signoff sim signoff/narif.toml cal --corner slow_cold --at temp=0 --samples 10 -j 8`` was run once
+outside CI on the circuit of the CI run of 8d915df. Every sample calibrates below code 31, where six
+of ten samples of the design before the trim centring landed at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over ten samples
+   * - code
+     - 25 to 30
+   * - fc
+     - 98.41 to 99.94 kHz
+   * - fc25
+     - 24.56 to 24.94 kHz
+   * - fitted Q
+     - 0.7021 to 0.7044

@@ -1,23 +1,26 @@
 Narif datasheet
 ===============
 
-Narif is a self-tuning 100 kHz anti-alias low-pass for IHP SG13G2. It is a fully differential
-second-order Butterworth gm-C biquad that runs from 1.2 V and sits ahead of the ADC of a
-bioimpedance channel. At power-on a successive-approximation search trims the bias current of
-every transconductor against a replica integrator. The 5-bit code is held from then on, so you can
-put the filter to sleep between bursts and wake it with one pin in about 15 us, with no new
-calibration.
+Narif is a self-tuning anti-alias low-pass for IHP SG13G2, with a 100 kHz corner and a selectable
+25 kHz one. It is a fully differential second-order Butterworth gm-C biquad that runs from 1.2 V
+and sits ahead of the ADC of a bioimpedance channel. At power-on a successive-approximation search
+trims the bias current of every transconductor against a replica integrator. The 5-bit code is
+held from then on, so you can put the filter to sleep between bursts and wake it with one pin in
+about 15 us, with no new calibration. The same code serves both corners.
 
 Block diagram
 -------------
 
 ::
 
-              +-------------------- biquad ---------------------+
-   inp, inn --+-> Gin -+-> node 1 (C1) -> G2 -+-> node 2 (C2) --+--> outp, outn
-              |        ^         |            |                 |
-              |        +-- Gq <--+            +------> Gfb -----+
-              +------------------------------ vbp ---------------+
+              +----------------------- biquad ------------------------+
+   inp, inn --+-> Gin -+-> node 1 (C1) --> G2 -+-> node 2 (C2) -------+--> outp, outn
+              |        ^    |    |             |      |               |
+              |        +----+ Gq |             +------)----> Gfb -----+
+              |            bank x1               bank x2
+              |              ^                     ^
+   fsel ------)--------------+---------------------+
+              +------------------------------ vbp ---------------------+
                                                |
    cal_in, cal_th, vcm --> repsw --> ota --> Crep --> strongarm --> narif_cal
                            replica             |                      |
@@ -25,8 +28,11 @@ Block diagram
 
 Each transconductor is a PMOS-input folded cascode with a degenerated split-tail pair, boosted
 cascodes and a differential-difference common-mode loop. Gm is the current into each output per
-volt of differential input, and C is the capacitance per side. With Gm = 4.44 uS, C1 = 10 pF and
-C2 = 20 pF per side, the corner is 2 Gm / (2 pi sqrt(C1 C2)) = 100 kHz and Q = sqrt(C1/C2) = 0.707.
+volt of differential input, and C is the capacitance per side. With Gm = 4.44 uS, C1 = 9.85 pF and
+C2 = 20.3 pF per side, the corner is 2 Gm / (2 pi sqrt(C1 C2)) = 100 kHz. The capacitor ratio alone
+would give Q = sqrt(C1/C2) = 0.697, and the transconductors' excess phase lifts it to 0.707. With
+``fsel`` high, a switched bank of about three times each node's capacitance drops the corner to
+25 kHz with the same code.
 The bias generator is a constant-gm reference on the same rppd resistor as the degeneration, and
 its 5-bit DAC sets the tail current from 0.5 to 1.5 times nominal.
 
@@ -54,7 +60,7 @@ Pins
      - 0.4 V common-mode reference, through up to 10 kOhm
    * - ``cal_in``, ``cal_th``
      - in
-     - calibration references, 20 mV and 144 mV above vcm
+     - calibration references, 20 mV and 143.9 mV above vcm
    * - ``clk``
      - in
      - 1 MHz calibration clock
@@ -64,6 +70,9 @@ Pins
    * - ``wake``
      - in
      - filter on once calibration is done
+   * - ``fsel``
+     - in
+     - corner select, low for 100 kHz and high for 25 kHz, static
    * - ``code[4:0]``
      - out
      - held trim code
@@ -134,13 +143,37 @@ although the kit's clock-gate cell already keeps the registers still. Asleep, th
 under 1 uA with the code held. The output is within 1% of its final value within 25 us of the
 rising edge of ``wake``.
 
+Selecting the 25 kHz corner
+---------------------------
+
+The pin ``fsel`` selects the corner: low for 100 kHz, high for 25 kHz. It switches a bank of
+floating MIMs, worth three times the node's capacitance, onto each integrating node through NMOS
+switches. Gm, the code and the common-mode capacitors stay as they are, and the replica has no
+bank, so one calibration serves both corners and you can change ``fsel`` at any time, awake,
+asleep or during calibration. The bank's MIM is sized on the simulated ratio of the two corners at
+typ, so fc25 sits at fc/4 there, and within 0.2% of it at every corner.
+
+While ``fsel`` is low, a small switch holds each bank plate at vcm, so no plate floats. Asleep,
+the bank switches close and the hold switches open whatever ``fsel`` is, because the sleeping
+transconductors pull both nodes to vss. The filter then draws 2.08 nA from the vcm reference at
+fast_hot.
+
+A change of ``fsel`` while awake settles like a step of the new corner. With 100 mVpp at 10 kHz
+at the input at typ, the output is within 1% of its new steady sine 36.98 us after ``fsel`` rises
+and 8.63 us after it falls (``doc/records/mode_change.md``, a block deck run once outside CI).
+After wake with ``fsel`` high, the output needs about 46 us to reach 1%, against 42 us for an
+ideal Butterworth at 25 kHz, so the project holds wake at 25 kHz to 100 us, the wake limit scaled by
+the corner ratio.
+
 Electrical characteristics
 --------------------------
 
 The table lists every row of the specification and of the project at each corner, with its limit.
-Every figure comes from one ``signoff run signoff/narif.toml`` on a clean clone of revision
-5a46bc5, the run of the project's CI, which ended SIGNOFF PASS. The README carries the same
-table.
+Every figure comes from one run of ``.ci/run`` on a clean clone of revision 8d915df, whose
+``signoff run signoff/narif.toml`` ended SIGNOFF PASS. Second and third clean-clone runs, of revisions
+d237378 and 8517809, gave the same figures. The rows fc_hot_wcs and cal_code_hot_wcs
+run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at fast_hot with code 2; their figures
+stand in the column of the corner they start from. The README carries the same table.
 
 .. list-table::
    :header-rows: 1
@@ -154,77 +187,112 @@ table.
      - Label
    * - fc_typ
      - 95 to 105 kHz
-     - 102.1
+     - 100.1
      -
      -
      - transistors
      - schematic
    * - fc
      - 95 to 105 kHz
-     - 102.1
-     - 100.8
-     - 102
+     - 100.1
+     - 99.45
+     - 99.93
      - transistors
      - schematic
    * - fc_mismatch
      - 95 to 105 kHz
-     - 100.3 to 103.5 (10 samples)
+     - 98.65 to 100.9 (10 samples)
      -
      -
      - transistors
      - schematic
    * - fc_stretch (stretch)
      - 97 to 103 kHz
-     - 102.1
-     - 100.8
-     - 102
+     - 100.1
+     - 99.45
+     - 99.93
      - transistors
      - schematic
    * - fc_mismatch_stretch (stretch)
      - 97 to 103 kHz
-     - 100.3 to 103.5 (10 samples)
+     - 98.65 to 100.9 (10 samples)
+     -
+     -
+     - transistors
+     - schematic
+   * - fc25_typ
+     - 23.75 to 26.25 kHz
+     - 25.03
+     -
+     -
+     - transistors
+     - schematic
+   * - fc25
+     - 23.75 to 26.25 kHz
+     - 25.03
+     - 24.82
+     - 25.03
+     - transistors
+     - schematic
+   * - fc25_mismatch
+     - 23.75 to 26.25 kHz
+     - 24.66 to 25.22 (10 samples)
+     -
+     -
+     - transistors
+     - schematic
+   * - fc25_stretch (stretch)
+     - 24.25 to 25.75 kHz
+     - 25.03
+     - 24.82
+     - 25.03
+     - transistors
+     - schematic
+   * - fc25_mismatch_stretch (stretch)
+     - 24.25 to 25.75 kHz
+     - 24.66 to 25.22 (10 samples)
      -
      -
      - transistors
      - schematic
    * - dc_gain
      - >= 50 dB
-     - 78.42
-     - 80.08
-     - 74.48
+     - 78.3
+     - 79.97
+     - 74
      - extracted ota
      - schematic
    * - thd
      - <= -35 dB
-     - -51.91
-     - -56.79
-     - -49.32
+     - -52.28
+     - -57.74
+     - -49.95
      - transistors
      - schematic
    * - thd_stretch (stretch)
      - <= -40 dB
-     - -51.91
-     - -56.79
-     - -49.32
+     - -52.28
+     - -57.74
+     - -49.95
      - transistors
      - schematic
    * - wake
      - <= 25 us
-     - 14.06
-     - 14.82
+     - 14.08
+     - 14.42
      - 13.35
      - transistors
      - schematic
    * - noise
      - <= 150 uVrms
-     - 101.7
-     - 103
-     - 107.5
+     - 101.4
+     - 103.1
+     - 106.4
      - transistors
      - schematic
    * - idd_active
      - <= 180 uA
-     - 19.97
+     - 20.59
      -
      -
      - transistors
@@ -233,42 +301,42 @@ table.
      - <= 1 uA
      -
      -
-     - 0.6444
+     - 0.6689
      - transistors
      - schematic
    * - cmfb_pm
      - >= 45 deg
-     - 67.69
-     - 73.04
-     - 61.65
+     - 66.59
+     - 72.01
+     - 60.51
      - transistors
      - schematic
    * - boost_n_pm
      - >= 45 deg
-     - 78.64
-     - 79.78
-     - 77.48
+     - 78.32
+     - 79.53
+     - 77.27
      - transistors
      - schematic
    * - boost_p_pm
      - >= 45 deg
-     - 69.43
-     - 71.72
-     - 67.15
+     - 69.62
+     - 71.88
+     - 67.33
      - transistors
      - schematic
    * - startup
      - <= 20 us
-     - 4.876
-     - 5.829
-     - 4.233
+     - 4.741
+     - 5.657
+     - 4.134
      - transistors
      - schematic
    * - model_fc
      - <= 3 %
-     - 1.038
-     - 1.003
-     - 1.203
+     - 1.02
+     - 0.9785
+     - 1.172
      - model against the transistors
      - schematic
    * - logic_bench
@@ -308,14 +376,14 @@ table.
      - configured
    * - wake_from_sleep
      - <= 25 us
-     - 14.06
-     - 14.8
-     - 13.35
+     - 14.08
+     - 14.42
+     - 13.34
      - transistors
      - schematic
    * - gm_per_side
      - 4.22 to 4.66 uS
-     - 4.416
+     - 4.47
      -
      -
      - extracted ota
@@ -324,21 +392,98 @@ table.
      - 95 to 105 kHz
      -
      -
-     - 100 to 103.2 (10 samples)
+     - 98.18 to 100.8 (10 samples)
      - transistors
+     - schematic
+   * - q_butterworth
+     - 0.7036 to 0.7106
+     - 0.7071
+     - 0.7043
+     - 0.7103
+     - transistors
+     - schematic
+   * - fc_mismatch_fast_hot_stretch (stretch)
+     - 97 to 103 kHz
+     -
+     -
+     - 98.18 to 100.8 (10 samples)
+     - transistors
+     - schematic
+   * - cal_code
+     - 2 to 29
+     - 11
+     - 26
+     - 2
+     - transistors
+     - schematic
+   * - fc_hot_wcs
+     - 95 to 105 kHz
+     -
+     - 100.2
+     -
+     - transistors
+     - schematic
+   * - cal_code_hot_wcs
+     - 2 to 29
+     -
+     - 28
+     -
+     - transistors
+     - schematic
+   * - sink_margin
+     - >= 50 mV
+     -
+     -
+     - 56.21
+     - extracted ota
+     - schematic
+   * - rep_cmfb_pm
+     - >= 45 deg
+     - 59.62
+     - 66.51
+     - 52.93
+     - transistors
+     - schematic
+   * - model_fc25
+     - <= 3 %
+     - 0.1112
+     - 0.05351
+     - 0.07649
+     - model against the transistors
      - schematic
    * - startup_output
      - <= 25 us
-     - 13.67
-     - 17.43
-     - 10.45
+     - 12.99
+     - 16.45
+     - 9.971
      - transistors
      - schematic
    * - sleep_entry
      - <= 1000 ns
-     - 3.493
-     - 4.653
-     - 2.581
+     - 3.5
+     - 4.655
+     - 2.595
+     - transistors
+     - schematic
+   * - thd25
+     - <= -35 dB
+     - -47
+     - -52.11
+     - -44.84
+     - transistors
+     - schematic
+   * - noise25
+     - <= 150 uVrms
+     - 60.98
+     - 64.78
+     - 61.92
+     - transistors
+     - schematic
+   * - wake25
+     - <= 100 us
+     - 46.39
+     - 46.65
+     - 45.88
      - transistors
      - schematic
 
@@ -347,24 +492,94 @@ the replica switches, the comparator and the logic's buffers are simulated from 
 with estimated wire loads. The transconductor is the drawn cell, extracted with its capacitance, in
 every bench that holds it. The model row compares the Verilog-A model with the transistors.
 
-The calibration lands at code 14 at typ, 30 at slow_cold and 4 at fast_hot. Ten fixed-seed
-mismatch samples at typ give 100.27 to 103.49 kHz, and ten at fast_hot give 100.00 to 103.17 kHz,
-so the corner holds within 5% but not always within the stretch goal of 3%. The noise figure is
-from ``.noise`` with the code held, because ngspice devices are silent in transient, so the noise
-of the clocked calibration is not included. The wake figure is the slower of two runs, one after
-calibration and 10 us of sleep, and one that starts asleep from the DC operating point with the
-code held. Both have 50 mV differential at the input.
+The calibration lands at code 11 at typ, 26 at slow_cold and 2 at fast_hot, and at code 28 on ss,
+1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. Both ends of the trim
+therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 98.65 to 100.86 kHz,
+and ten at fast_hot give 98.18 to 100.84 kHz, so the corner holds the stretch goal of 3% there. With
+``fsel`` high the same samples at typ give 24.66 to 25.22 kHz. The fitted Q after calibration is
+0.7071, 0.7043 and 0.7103 at typ, slow_cold and fast_hot.
+
+The reference ratio is set from the whole circuit. For each bit, the comparator's decision point
+moves with the charge that the mid-ramp chop shares with the replica's output wiring, with the
+preload's pull by the replica's common-mode loop, and with the ratio of the filter's corner to the
+replica's ramp. ``cal_th`` is 143.9 mV above vcm, which puts the decision point at fast_hot, where
+one code is coarsest (3.0%), half a code above 100 kHz, so the search rounds there. The design
+note "Calibration aim" lists the strobe residues of each bit at typ.
+
+The noise figure is from ``.noise`` with the code held, because ngspice devices are silent in
+transient, so the noise of the clocked calibration is not included. The wake figure is the slower
+of two runs, one after calibration and 10 us of sleep, and one that starts asleep from the DC
+operating point with the code held. Both have 50 mV differential at the input.
+
+Drift after calibration
+-----------------------
+
+The code is held after power-on, so the corner follows temperature and supply from then on.
+``make drift`` calibrates the whole circuit at a corner's temperature, holds the code, and runs
+``.ac`` at 0, 27 and 70 C and at 1.14, 1.2 and 1.32 V (``doc/records/drift.md``, revision
+a1ccec2, the circuit of the CI run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Code
+     - fc at 0 C
+     - fc at 27 C
+     - fc at 70 C
+     - Drift
+     - fc from 1.14 to 1.32 V
+   * - typ, 27 C
+     - 11
+     - 100.49 kHz
+     - 100.13 kHz
+     - 99.33 kHz
+     - -165 ppm/K
+     - 99.90 to 100.52 kHz
+   * - typ, 0 C
+     - 11
+     - 100.49 kHz
+     - 100.13 kHz
+     - 99.33 kHz
+     - -165 ppm/K
+     - 100.25 to 100.92 kHz (at 0 C)
+   * - typ, 70 C
+     - 12
+     - 102.19 kHz
+     - 101.81 kHz
+     - 101.03 kHz
+     - -163 ppm/K
+     - 100.83 to 101.38 kHz (at 70 C)
+   * - slow_cold, 0 C
+     - 26
+     - 99.45 kHz
+     - 99.10 kHz
+     - 98.43 kHz
+     - -146 ppm/K
+     - 99.45 to 100.06 kHz (at 0 C)
+   * - fast_hot, 70 C
+     - 2
+     - 101.33 kHz
+     - 100.84 kHz
+     - 99.93 kHz
+     - -198 ppm/K
+     - 99.21 to 99.93 kHz (at 70 C)
+
+A part calibrated at one end of the temperature range stays within 2.2% of 100 kHz at the other
+end in these runs, the worst being typ calibrated at 70 C and cooled to 0 C. Calibrate again after power-on if your application needs the corner closer than
+that over temperature.
 
 Untrimmed output offset
 -----------------------
 
 Narif has no offset trim. With both inputs shorted at 0.4 V and the code from the ``.ac`` search,
-the differential output offset over 10 fixed-seed mismatch samples at typ has a mean of -0.15 mV
-and a sigma of 3.44 mV, from -5.53 to 6.42 mV. The figures come from ``signoff sim
-signoff/narif.toml offset --corner typ --samples 10 -j 1`` at revision 5a46bc5, on the schematic
-with the extracted transconductor, and from ``scripts/offset_stats.py`` on that run (``make
-offset`` runs both). Because the filter has a DC gain of one, this is also about the
-input-referred offset.
+the differential output offset over 10 fixed-seed mismatch samples at typ has a mean of -0.50 mV
+and a sigma of 3.04 mV, from -5.72 to 3.71 mV. The figures come from ``signoff sim
+signoff/narif.toml offset --corner typ --samples 10 -j 5`` at revision 95f8e7b (the circuit of the
+CI run above), on the schematic with the extracted transconductor, and from
+``scripts/offset_stats.py`` on that run (``make offset`` runs both, one sample at a time). Because
+the filter has a DC gain of one, this is also about the input-referred offset. The design before
+the trim centring gave a sigma of 3.44 mV.
 
 Calibration logic
 -----------------
@@ -379,8 +594,8 @@ reset.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``), with
 the kit's clock-gate cell kept as a library cell. Each corner of the routed block is timed alone
-with its extracted parasitics and a 5% derate. In the same run the flow routed the block with no
-violation in 47 s.
+with its extracted parasitics and a 5% derate. In the same run the flow routed and timed the block with no
+violation in 74 s.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +624,9 @@ capacitances C1 and C2. The ``model`` bench takes every parameter from block sim
 same corner: the code from an ``.ac`` search on the transistor biquad, Gm and Vlim from a tanh fit
 to a DC sweep of one extracted transconductor at that code, Rout from its output conductance with
 the common-mode loop attached, and C1 and C2 from the biquad's capacitors under the corner's models
-with the transconductors' terminal capacitances. In the CI run above:
+with the transconductors' terminal capacitances. With ``fsel`` high, the model adds the banks'
+capacitance per side, read from an ``.ac`` of the bank cells alone, switched on and off, under the
+corner's models. In the CI run above:
 
 .. list-table::
    :header-rows: 1
@@ -420,45 +637,52 @@ with the transconductors' terminal capacitances. In the CI run above:
      - Vlim (mV)
      - Rout (MOhm)
      - C1, C2 (pF)
-     - Transistors (kHz)
-     - Model (kHz)
-     - Error
+     - Banks (pF)
+     - fc, transistors and model (kHz)
+     - fc25, transistors and model (kHz)
+     - Errors
    * - typ
-     - 13
-     - 4.435
-     - 174.9
-     - 1349
-     - 10.22, 19.81
-     - 100.52
-     - 99.48
-     - 1.04%
+     - 11
+     - 4.488
+     - 178.9
+     - 1331
+     - 10.07, 20.13
+     - 30.11, 60.22
+     - 100.14, 99.11
+     - 25.03, 25.06
+     - 1.02%, 0.11%
    * - slow_cold
-     - 30
-     - 4.879
-     - 231.2
-     - 1154
-     - 11.12, 21.74
-     - 100.86
-     - 99.85
-     - 1.00%
+     - 28
+     - 4.972
+     - 244.2
+     - 1132
+     - 10.96, 22.08
+     - 33.11, 66.22
+     - 101.17, 100.18
+     - 25.25, 25.26
+     - 0.98%, 0.05%
    * - fast_hot
-     - 3
-     - 3.945
-     - 154.3
-     - 1217
-     - 9.31, 17.89
-     - 99.05
-     - 97.85
-     - 1.20%
+     - 2
+     - 4.043
+     - 159.0
+     - 1247
+     - 9.17, 18.17
+     - 27.11, 54.22
+     - 99.93, 98.76
+     - 25.03, 25.05
+     - 1.17%, 0.08%
 
 C2 here leaves out the ADC driver's 0.25 pF per side, which the model's testbench adds as the
 transistor testbench does.
 
-The model reads about 1% below the transistors at every corner, because it leaves out the
-transconductors' excess phase, which raises Q and the corner of the transistor filter slightly.
+The model reads about 1% below the transistors at 100 kHz, because it leaves out the
+transconductors' excess phase, which raises the corner of the transistor filter slightly. At
+25 kHz the excess phase matters four times less, and the model agrees within 0.2%.
 
 Two records run on the model, because they are too long for CI. Each was made by its make target
-and is committed with its generator.
+and is committed with its generator. Both were made on the design before the 25 kHz banks and the
+trim centring (bias resistor 249u, C1 and C2 at 10 and 20 pF) and were not run again, so their
+codes are those of that design.
 
 * ``make thd-sweep`` writes ``doc/records/thd_sweep.md``, THD at 10 kHz from 10 to 400 mVpp
   differential. At 100 mVpp the model gives -50.7, -55.6 and -48.3 dB at typ, slow_cold and
@@ -472,11 +696,11 @@ and is committed with its generator.
 Area
 ----
 
-The drawn transconductor measures 192.2 um by 146.2 um, 28094 um2, as its configuration
+The drawn transconductor measures 204.7 um by 146.2 um, 29922 um2, as its configuration
 ``signoff/ota.toml`` reports. The whole filter is not drawn. ``make area`` estimates it from the
-drawn transconductor, the MIM of the biquad and the replica, and the device area of the other
-blocks scaled by the ratio of drawn area to device area of the transconductor (15.3). It is an
-estimate, not a layout.
+drawn transconductor, the MIM of the biquad, the replica and the banks, and the device area of the
+other blocks scaled by the ratio of drawn area to device area of the transconductor (16.0). The
+banks are counted at their MIM and switch area alone. It is an estimate, not a layout.
 
 .. list-table::
    :header-rows: 1
@@ -487,52 +711,57 @@ estimate, not a layout.
      - Area (um2)
    * - ota, drawn
      - 5
-     - 28094
-     - 140471
+     - 29922
+     - 149609
    * - bias, estimate
      - 1
-     - 17392
-     - 17392
+     - 17985
+     - 17985
    * - repsw, estimate
      - 1
-     - 189
-     - 189
+     - 197
+     - 197
    * - strongarm, estimate
      - 1
-     - 1471
-     - 1471
+     - 1535
+     - 1535
    * - MIM of the biquad and the replica
      - 1
-     - 17319
-     - 17319
+     - 17367
+     - 17367
+   * - 25 kHz bank, MIM and switches, estimate
+     - 3
+     - 10014
+     - 30041
    * - narif_cal, Liberty area of its cells
      - 1
      - 1366
      - 1366
-   * - logic buffers, Liberty area
+   * - logic buffers and gates, Liberty area
      - 1
-     - 80
-     - 80
+     - 105
+     - 105
    * - total, estimate
      -
      -
-     - 178288
+     - 218206
 
-The whole filter is therefore about 0.18 mm2 before its own floorplan. The routed logic block of
-the flow (0.010 mm2 with its rings) is larger than its cells.
+The whole filter is therefore about 0.22 mm2 before its own floorplan, of which the banks are about
+0.03 mm2. The routed logic block of the flow (0.010 mm2 with its rings) is larger than its cells.
 
 Plots
 -----
 
 .. figure:: plots/response.png
 
-   Frequency response after calibration at the three corners, from ``signoff sim`` of ``cal`` on
-   the schematic with the extracted transconductor (the CI run of 5a46bc5).
+   Frequency response after calibration at the three corners, with ``fsel`` low (solid) and high
+   (dashed), from ``cal`` on the schematic with the extracted transconductor (the CI run of
+   8d915df). The right half scales each curve to its nominal corner.
 
 .. figure:: plots/wake.png
 
-   Differential output through sleep and wake at typ with 50 mV at the input, from ``signoff
-   sim`` of ``wake`` (the CI run of 5a46bc5).
+   Differential output through sleep and wake at typ with 50 mV at the input, from ``wake`` (the
+   CI run of 8d915df).
 
 .. figure:: plots/thd_amplitude.png
 
@@ -551,23 +780,31 @@ Known limitations
 
 These are known and open. None of them fails a row of the specification in the run above.
 
+* The sinks below the folding nodes keep 56 mV of saturation margin at fast_hot and code 2, where
+  fast_hot lands, but only 35.8 mV at the crossing of slow transistors with low-value passives
+  (ss, 1.14 V, 0 C, bcs), which also lands at code 2, and 45.5 mV at slow_cold and code 26. Three
+  lengths of the vrefn reference were tried (design note "Sink margin at the lowest code"), and a
+  longer one costs the NMOS cascodes at ff with wcs passives more than it gains.
+* The trim keeps two spare codes at each end, with little more: the decision points sit 0.37 of a
+  code above code 2 at ss_bcs and 0.39 below code 30 at ff with wcs passives (design note "Trim
+  centring").
+* The mid-ramp chop is not parked and Crep's parasitics do not copy the nodes'. Both terms are the
+  same fraction of the ramp at every corner and sit in ``cal_th``. The preload's pull by the
+  replica's common-mode loop follows the code and the corner and spreads the decision points from
+  99.9 kHz (slow_cold) to 102.3 kHz (ff with wcs passives).
+* The transconductor's sinks, tails and top sources are drawn at opposite ends of their rows, not
+  about the input pair's centre, so a gradient across the cell becomes an offset that no mismatch
+  run shows.
 * The mismatch of ``cal`` at slow_cold is not part of CI, because it would take CI past its time
-  budget. Run once with ``signoff sim signoff/narif.toml cal --corner slow_cold --samples 10`` on
-  the extracted transconductor, it gave 98.99 to 101.65 kHz in all ten samples, but six of them
-  land at code 31 (``doc/crossings.rst``).
-* The trim range keeps only about two spare codes at slow_cold, where the search lands at code 30,
-  against the four that the design planned (trim-search record on the model). A process or
-  temperature shift beyond the corners, or mismatch at slow_cold, can pin the code at 31.
-* The replica's preload is pulled by the closed output chopper, which moves the corner by 0.2% to
-  1.6% depending on the corner (design note "Replica preload pulled by the ota's common-mode
-  loop").
-* The sinks below the folding nodes keep only 12 to 20 mV of saturation margin at code 0 away from
-  typ.
-* At the crossing of fast transistors with high-value passives (ff, 1.32 V, 70 C, wcs) the search
-  lands at code 31, with no spare code (``doc/crossings.rst``).
-* One of ten mismatch samples at typ lands at 103.49 kHz, outside the stretch goal of 3%.
-* Only the transconductor is drawn. The other blocks are simulated from their schematics with
-  estimated wire loads, and the area of the whole filter is an estimate.
+  budget. Run once outside CI (``signoff sim signoff/narif.toml cal --corner slow_cold --at temp=0
+  --samples 10 -j 8``, revision dfe28fe), all ten samples calibrate, at 98.41 to 99.94 kHz and 24.56 to
+  24.94 kHz with ``fsel`` high, on codes 25 to 30. The sample at code 30 keeps one spare code, and
+  the fitted Q runs from 0.7021 to 0.7044, so four samples lie below the 0.7036 that the row
+  q_butterworth holds at the corners without mismatch.
+* Only the transconductor is drawn. The other blocks, the banks among them, are simulated from
+  their schematics with estimated wire loads, and the area of the whole filter is an estimate.
+* The records on the model (THD against amplitude, the trim search) were made on the design before
+  the 25 kHz banks and the trim centring.
 * The noise of the calibration itself is not simulated, because ngspice devices are silent in
   transient.
 * In the ``startup`` bench, the operating point of the chip before a supply ramp from 0 V converges

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reading alone, against the specification and its
 limits. Each finding below carries its failing case, its severity, the fix that the design took and
-the bench or record that covers it. A second reading of the plan added R2-1 and R2-2. Figures
-quoted here come from the schematic and name the run that made them; the README lists the runs.
+the bench or record that covers it. A second reading of the plan added R2-1 and R2-2. R4-1 to
+R4-10 come from a review of the circuit that was signed off at 100 kHz, and of the plan for the
+25 kHz corner and the trim centring. Figures quoted here come from the schematic with the extracted
+transconductor, and the README names the runs behind them.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +161,77 @@ quoted here come from the schematic and name the run that made them; the README 
      - The block decks and the crossing corners sit in a configuration of their own outside
        ``signoff/`` (``benches/blocks/blocks.toml``), run with ``signoff sim``.
      - The crossings record.
+   * - R4-1
+     - The calibration aimed about 3% high at typ. At the chop Crep shares charge with the ota
+       side of the crossbar, the filter sat above what the replica's ramp predicted, and cal_th
+       allowed for a loss of the wrong sign.
+     - major
+     - ``cal_th`` (143.9 mV) is set from the strobe residues of the whole circuit, so the chop's
+       step, the preload's pull and the ratio of the filter's corner to the ramp are in the aim
+       with their signs. The chop is not parked and Crep is unchanged, because both terms are the
+       same fraction at every corner. The design note "Calibration aim" has the residues.
+     - ``cal`` at every corner and over mismatch at typ and fast_hot; ``cal_residue`` in the block
+       configuration.
+   * - R4-2
+     - On ss at 1.14 V and 70 C with wcs passives, and at ff_wcs, the search kept every bit.
+     - major
+     - The bias resistor went from 249u to 228u, 10% more current. Typ lands at code 11, fast_hot
+       at 2, ff_wcs at 29 and the hot wcs point at 28 (design note "Trim centring").
+     - The project's rows cal_code, fc_hot_wcs and cal_code_hot_wcs; the crossings record.
+   * - R4-3
+     - The sinks below the folding nodes kept 19 mV at fast_hot and code 0.
+     - minor
+     - The ``vrefn`` bottom is 3u/27.5u, and the sinks keep 56 mV at fast_hot and code 2, where
+       fast_hot lands. ss_bcs lands at code 2 too and keeps only 35.8 mV, slow_cold 45.5 mV at code
+       26, which stays open (design note "Sink margin at the lowest code").
+     - The project's row sink_margin.
+   * - R4-4
+     - The transconductor's layout puts the two sinks at the two ends of one row, and each tail with
+       its top source and cascode on its own side of the input pair, so a gradient across the cell
+       becomes a differential current at the folding nodes.
+     - major
+     - Open. It belongs to the drawing of the remaining blocks, where the sinks, the tails and the
+       top sources are interdigitated or placed common-centroid about the pair's centre.
+     - Not covered yet. The drawn ota's DRC and LVS, and the offset record redone on the new cell,
+       will cover it.
+   * - R4-5
+     - Banks of exactly three times each node's capacitance put fc25 0.35% to 1.6% below fc/4,
+       because the excess phase lifts fc by about 1% and fc25 by a quarter of that.
+     - minor
+     - The bank's floating MIM is sized on the simulated fc25/fc at typ (``cells/size_bank.py``),
+       which gives fc25/fc of 0.24998 at typ, 0.24945 at slow_cold and 0.25037 at fast_hot, and
+       0.24988 to 0.25001 over ten mismatch samples at typ.
+     - The rows fc25_typ, fc25 and fc25_mismatch on ``cal``.
+   * - R4-6
+     - The Gm row was measured at code 13, where typ no longer lands.
+     - minor
+     - ``ota_gain`` sweeps code 11, where typ lands, and reads Gm there.
+     - The project's row gm_per_side.
+   * - R4-7
+     - A rounding offset of 1.5% was set for steps of 1% to 3.75%.
+     - minor
+     - The decision point sits half of the coarsest landing step above 100 kHz. That step is
+       3.0% at fast_hot (codes 2 to 3), measured on the held filter, so the offset is about 1.55%.
+     - Row fc_mismatch_fast_hot.
+   * - R4-8
+     - Asleep with fsel low, the otas pull both nodes to vss while the hold switches keep the bank
+       plates at vcm, so each open bank switch stands off 0.4 V and leaks from vcm at ff and 70 C.
+     - minor
+     - The bank switches follow the sleep state. Asleep, the top's gates close the bank switches
+       and open the hold switches whatever fsel is, so the plates follow the nodes and only the
+       minimum hold switches stand off 0.4 V. The current from vcm asleep at fast_hot is 2.08 nA
+       with fsel low and with fsel high.
+     - ``supply``, which prints the current from vcm asleep at both levels of fsel.
+   * - R4-9
+     - The calibrated response had Q of 0.7177 at typ, 0.7149 at slow_cold and 0.7210 at
+       fast_hot, so the -3 dB frequency that the rows read lay 1.1% to 1.9% above f0.
+     - major
+     - C1/C2 is scaled by 0.970 with C1 C2 kept, sized on the fitted Q at the corners
+       (``netlists/size_biquad.py``), and ``cal`` prints the fitted f0 and Q beside fc.
+     - The project's row q_butterworth at every corner.
+   * - R4-10
+     - ``stab`` did not break the replica's common-mode loop.
+     - minor
+     - ``stab`` breaks it at the ota's common-mode control, with Crep and the comparator on the
+       plates, at code 29, the highest that any corner or crossing lands on.
+     - The project's row rep_cmfb_pm at every corner.

@@ -16,6 +16,13 @@ module narif_biquad(inp, inn, outp, outn, vcm);
     parameter real c1 = 10e-12 from (0:inf);
     parameter real c2 = 20e-12 from (0:inf);
 
+    // 25 kHz banks per side, added to the nodes when fsel is 1
+    parameter integer fsel = 0 from [0:1];
+    parameter real c1bank = 30e-12 from [0:inf);
+    parameter real c2bank = 60e-12 from [0:inf);
+
+    real c1node, c2node;
+
     // current into the positive output for a differential input
     analog function real ota;
         input vid;
@@ -24,6 +31,9 @@ module narif_biquad(inp, inn, outp, outn, vcm);
     endfunction
 
     analog begin
+        c1node = c1 + fsel * c1bank;
+        c2node = c2 + fsel * c2bank;
+
         // Gin: inp, inn into node 1
         I(n1p, vcm) <+ -ota(V(inp, inn)) + V(n1p, vcm) / rout;
         I(n1n, vcm) <+ ota(V(inp, inn)) + V(n1n, vcm) / rout;
@@ -41,9 +51,9 @@ module narif_biquad(inp, inn, outp, outn, vcm);
         I(outn, vcm) <+ ota(V(n1p, n1n)) + V(outn, vcm) / rout;
 
         // node capacitors
-        I(n1p, vcm) <+ c1 * ddt(V(n1p, vcm));
-        I(n1n, vcm) <+ c1 * ddt(V(n1n, vcm));
-        I(outp, vcm) <+ c2 * ddt(V(outp, vcm));
-        I(outn, vcm) <+ c2 * ddt(V(outn, vcm));
+        I(n1p, vcm) <+ c1node * ddt(V(n1p, vcm));
+        I(n1n, vcm) <+ c1node * ddt(V(n1n, vcm));
+        I(outp, vcm) <+ c2node * ddt(V(outp, vcm));
+        I(outn, vcm) <+ c2node * ddt(V(outn, vcm));
     end
 endmodule

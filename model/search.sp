@@ -28,5 +28,13 @@ end
 ac dec 100 1k 1meg
 let h = v(outp) - v(outn)
 wrdata search_ac.txt h
+destroy all
+
+* the same code with the banks switched in
+alterparam fsel = 1
+reset
+ac dec 100 1k 1meg
+let h = v(outp) - v(outn)
+wrdata search_ac_fsel.txt h
 .endc
 .end

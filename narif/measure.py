@@ -46,6 +46,39 @@ def corner_frequency(freq, response, drop_db=3.0103):
     return float(10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
 
 
+def fit_second_order(freq, response, span=2.0):
+    """Gain, f0 and Q of K / (1 + s/(w0 Q) + (s/w0)^2) fitted to |response| up to span times fc.
+
+    1/|H|^2 is a quadratic in w^2, so the fit is linear in frequency scaled to fc. Each point is weighted by its own level,
+    which makes the residual a relative error of the magnitude.
+    """
+    corner = corner_frequency(freq, response)
+    freq, response = _checked("fit_second_order", freq, response)
+    band = freq <= span * corner
+    if np.count_nonzero(band) < 5:
+        raise MeasureError("fit_second_order: fewer than five points below the fitting limit")
+    omega2 = (freq[band] / corner) ** 2
+    inverse2 = 1 / np.abs(response[band]) ** 2
+    design = np.column_stack([np.ones_like(omega2), omega2, omega2**2]) / inverse2[:, None]
+    (p0, p1, p2), *_ = np.linalg.lstsq(design, np.ones_like(omega2), rcond=None)
+    if p0 <= 0 or p2 <= 0:
+        raise MeasureError("fit_second_order: the response is not a second-order low-pass")
+
+    # 1/|H|^2 = a^2 + (b^2 - 2 a c) w^2 + c^2 w^4, with 1/H = a + b s + c s^2
+    a, c = np.sqrt(p0), np.sqrt(p2)
+    b2 = p1 + 2 * a * c
+    if b2 <= 0:
+        raise MeasureError("fit_second_order: no damping term, the response peaks without bound")
+    omega0 = np.sqrt(a / c)
+    quality = a / (omega0 * np.sqrt(b2))
+    return float(1 / a), float(omega0 * corner), float(quality)
+
+
+def _band_exit(time, excess, k):
+    """Time where excess (error less band) falls through zero between points k and k + 1."""
+    return time[k] + (time[k + 1] - time[k]) * excess[k] / (excess[k] - excess[k + 1])
+
+
 def settling_time(time, value, start, tolerance, final=None):
     """Time after start until value stays within tolerance (a fraction) of its final value."""
     time, value = _checked("settling_time", time, value)
@@ -65,11 +98,7 @@ def settling_time(time, value, start, tolerance, final=None):
     if k == time.size - 1:
         raise MeasureError("settling_time: still outside the band at the end of the record")
 
-    # interpolate the band crossing after the last excursion
-    error0 = abs(value[k] - final) - band
-    error1 = abs(value[k + 1] - final) - band
-    crossing = time[k] + (time[k + 1] - time[k]) * error0 / (error0 - error1)
-    return float(crossing - start)
+    return float(_band_exit(time, np.abs(value - final) - band, k) - start)
 
 
 def resample(time, value, period, cycles, samples_per_cycle=64):
@@ -153,3 +182,41 @@ def integrated_rms(freq, density, low, high):
     grid = np.logspace(np.log10(low), np.log10(high), 2000)
     power = np.interp(np.log10(grid), np.log10(freq), np.log10(np.maximum(density, 1e-300) ** 2))
     return float(np.sqrt(np.trapezoid(10**power, grid)))
+
+
+def sine_settling_time(time, value, start, freq, tolerance, fit_from, fit_to):
+    """Time after start until value stays within tolerance of the sine fitted over fit_from .. fit_to.
+
+    The band is a fraction of the fitted sine's amplitude. The window ends just before fit_to, so the
+    next event may start there.
+    """
+    time, value = _checked("sine_settling_time", time, value)
+    _increasing("sine_settling_time", time, strict=False)
+    if not time[0] <= start < fit_from < fit_to <= time[-1]:
+        raise MeasureError("sine_settling_time: the event and the fit window must lie in the record, in order")
+    cycles = (fit_to - fit_from) * freq
+    if cycles < 1 - 1e-9:
+        raise MeasureError("sine_settling_time: the fit window holds less than one cycle")
+
+    # fit offset and sine on a uniform grid over the window
+    grid = np.linspace(fit_from, fit_to, int(np.ceil(cycles * 64)), endpoint=False)
+    phase = 2 * np.pi * freq * grid
+    basis = np.column_stack([np.ones_like(grid), np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.interp(grid, time, value), rcond=None)
+    amplitude = float(np.hypot(coefficients[1], coefficients[2]))
+    if amplitude <= 0:
+        raise MeasureError("sine_settling_time: no sine in the fit window")
+    band = tolerance * amplitude
+
+    # last excursion outside the band between the event and the end of the window
+    inside = (time >= start) & (time < fit_to)
+    phase = 2 * np.pi * freq * time
+    error = np.abs(value - (coefficients[0] + coefficients[1] * np.sin(phase) + coefficients[2] * np.cos(phase)))
+    outside = np.nonzero(inside & (error > band))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if time[k + 1] >= fit_to:
+        raise MeasureError("sine_settling_time: still outside the band at the end of the fit window")
+
+    return float(_band_exit(time, error - band, k) - start)

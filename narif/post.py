@@ -11,6 +11,8 @@ from narif import measure
 from narif.measure import MeasureError
 
 CODES = (0, 13, 31)
+GAIN_CODES = (0, 11, 31)
+GM_CODE = 11
 LOOPS = ("cmfb", "boost_n", "boost_p")
 
 
@@ -80,16 +82,48 @@ def code_from_levels(levels, vdd):
     return code
 
 
-def cal(folder):
-    levels = read_pairs(folder / "cal_levels.txt")
-    vdd = supply_voltage()
+def finished_code(levels, vdd):
+    """The held code of a calibrating transient, which must have set cal_done."""
     if levels.get("cal_done", 0.0) < 0.8 * vdd:
         raise MeasureError("the search did not finish: cal_done is low at the end of the transient")
+    return code_from_levels(levels, vdd)
+
+
+def corner_khz(path):
+    freq, (response,) = read_table(path, 1, complex_values=True)
+    return measure.corner_frequency(freq, response) / 1e3
+
+
+def cal(folder):
+    levels = read_pairs(folder / "cal_levels.txt")
+    code = finished_code(levels, supply_voltage())
     freq, (response,) = read_table(folder / "cal_ac.txt", 1, complex_values=True)
+    _, f0, quality = measure.fit_second_order(freq, response)
     return {
-        "code": code_from_levels(levels, vdd),
+        "code": code,
         "fc_khz": measure.corner_frequency(freq, response) / 1e3,
+        "f0_khz": f0 / 1e3,
+        "q": quality,
+        "fc25_khz": corner_khz(folder / "cal_ac25.txt"),
     }
+
+
+DRIFT_TEMPERATURES = (0, 27, 70)
+DRIFT_SUPPLIES = ("1.14", "1.2", "1.32")
+
+
+def drift(folder):
+    """Code and held corner at each temperature and supply of a drift run."""
+    levels = read_pairs(folder / "drift_levels.txt")
+    if "supply" not in levels:
+        raise MeasureError("drift_levels.txt: the supply is missing")
+    figures = {"code": finished_code(levels, levels["supply"])}
+    for temp in DRIFT_TEMPERATURES:
+        figures[f"fc_{temp}c_khz"] = corner_khz(folder / f"drift_temp_{temp}.txt")
+    for supply in DRIFT_SUPPLIES:
+        figures[f"fc_{supply.replace('.', 'v')}_khz"] = corner_khz(folder / f"drift_supply_{supply}.txt")
+    figures["drift_ppm_per_k"] = (figures["fc_70c_khz"] - figures["fc_0c_khz"]) / figures["fc_27c_khz"] / 70 * 1e6
+    return figures
 
 
 MARGINS = {"casn": ("casnp", "casnn"), "casp": ("caspp", "caspn"), "sink": ("sinkp", "sinkn")}
@@ -97,7 +131,7 @@ MARGINS = {"casn": ("casnp", "casnn"), "casp": ("caspp", "caspn"), "sink": ("sin
 
 def ota_gain(folder):
     gains = {}
-    for code in CODES:
+    for code in GAIN_CODES:
         freq, (voltage_gain, transconductance) = read_table(
             folder / f"ota_gain_c{code:02d}.txt", 2, complex_values=True
         )
@@ -108,7 +142,7 @@ def ota_gain(folder):
     freq, (voltage_gain, _) = read_table(folder / "ota_gain_code.txt", 2, complex_values=True)
     figures = {
         "gain_db": min(min(gain for gain, _ in gains.values()), 20 * np.log10(abs(voltage_gain[0]))),
-        "gm_us": gains[13][1],
+        "gm_us": gains[GM_CODE][1],
     }
     for group, devices in MARGINS.items():
         missing = [device for device in devices if device not in margins]
@@ -121,19 +155,29 @@ def ota_gain(folder):
     return figures
 
 
+def loop_margins(stem):
+    """Phase margins of one loop from its two injection records."""
+    freq, (voltage_a, voltage_b) = read_table(f"{stem}_v.txt", 2, complex_values=True)
+    freq_i, (probe_current,) = read_table(f"{stem}_i.txt", 1, complex_values=True)
+    if not np.array_equal(freq, freq_i):
+        raise MeasureError(f"{stem.name}: the two injections have different sweeps")
+    return measure.phase_margins(freq, measure.return_ratio(voltage_a, voltage_b, probe_current))
+
+
 def stab(folder):
     figures = {}
     for loop in LOOPS:
         margins = []
         for code in CODES:
-            stem = folder / f"stab_{loop}_c{code:02d}"
-            freq, (voltage_a, voltage_b) = read_table(f"{stem}_v.txt", 2, complex_values=True)
-            freq_i, (probe_current,) = read_table(f"{stem}_i.txt", 1, complex_values=True)
-            if not np.array_equal(freq, freq_i):
-                raise MeasureError(f"{stem.name}: the two injections have different sweeps")
-            loop_gain = measure.return_ratio(voltage_a, voltage_b, probe_current)
-            margins.extend(measure.phase_margins(freq, loop_gain))
+            margins.extend(loop_margins(folder / f"stab_{loop}_c{code:02d}"))
         figures[f"{loop}_pm_deg"] = min(margins)
+
+    # the replica's common-mode loop at its one code
+    code = read_pairs(folder / "stab_rep_code.txt")
+    if "code" not in code:
+        raise MeasureError("stab_rep_code.txt: the code is missing")
+    figures["rep_cmfb_pm_deg"] = min(loop_margins(folder / "stab_rep_cmfb"))
+    figures["rep_code"] = code["code"]
     return figures
 
 
@@ -191,6 +235,10 @@ def wake(folder):
     figures = {"settle_us": max(times.values())}
     figures.update({f"settle_{name}_us": value for name, value in times.items()})
 
+    # the 25 kHz corner, kept apart from the 100 kHz figure
+    times25 = settling_by_event(folder, "wake25_events.txt", "wake25", 0.01)
+    figures["settle25_us"] = max(times25.values())
+
     # sleep entry of the output integrator in the calibrating run
     time, (enable, asleep) = read_table(folder / "wake_sleep.txt", 2)
     figures["sleep_entry_ns"] = sleep_entry(time, enable, asleep, supply_voltage()) * 1e9
@@ -199,25 +247,54 @@ def wake(folder):
 
 def thd(folder):
     settings = read_pairs(folder / "thd_settings.txt")
-    time, (output,) = read_table(folder / "thd_out.txt", 1)
     cycles = int(settings["cycles"])
-    samples = measure.resample(time, output, 1 / settings["freq"], cycles)
-    return {"thd_db": measure.harmonic_distortion_db(samples, cycles)}
+    figures = {}
+    for name, record in (("thd_db", "thd_out.txt"), ("thd25_db", "thd_out25.txt")):
+        time, (output,) = read_table(folder / record, 1)
+        samples = measure.resample(time, output, 1 / settings["freq"], cycles)
+        figures[name] = measure.harmonic_distortion_db(samples, cycles)
+    return figures
 
 
 def noise(folder):
     freq, (density,) = read_table(folder / "noise_in.txt", 1)
-    return {"in_uvrms": measure.integrated_rms(freq, density, 100.0, 100e3) * 1e6}
+    freq25, (density25,) = read_table(folder / "noise_in25.txt", 1)
+    return {
+        "in_uvrms": measure.integrated_rms(freq, density, 100.0, 100e3) * 1e6,
+        "in25_uvrms": measure.integrated_rms(freq25, density25, 100.0, 25e3) * 1e6,
+    }
+
+
+def average(path):
+    time, (value,) = read_table(path, 1)
+    return np.trapezoid(value, time) / (time[-1] - time[0])
 
 
 def supply(folder):
-    time, (current,) = read_table(folder / "supply_active.txt", 1)
-    average = np.trapezoid(current, time) / (time[-1] - time[0])
-    figures = {"active_ua": average * 1e6}
+    figures = {"active_ua": average(folder / "supply_active.txt") * 1e6}
     asleep = folder / "supply_pd.txt"
     if asleep.exists():
-        time, (current,) = read_table(asleep, 1)
-        figures["pd_ua"] = np.trapezoid(current, time) / (time[-1] - time[0]) * 1e6
+        figures["pd_ua"] = average(asleep) * 1e6
+
+        # current drawn from the vcm reference asleep, at both levels of fsel
+        figures["pd_vcm_ua"] = average(folder / "supply_vcm.txt") * 1e6
+        figures["pd25_vcm_ua"] = average(folder / "supply_vcm25.txt") * 1e6
+    return figures
+
+
+def mode(folder):
+    """Settling after fsel rises and falls, each against the sine it ends on."""
+    events = read_pairs(folder / "mode_events.txt")
+    missing = [name for name in ("freq", "rise", "fall", "end") if name not in events]
+    if missing:
+        raise MeasureError(f"mode_events.txt: no {', '.join(missing)}")
+    time, (output,) = read_table(folder / "mode_out.txt", 1)
+    freq = events["freq"]
+    window = 2 / freq
+    figures = {}
+    for name, start, stop in (("rise", events["rise"], events["fall"]), ("fall", events["fall"], events["end"])):
+        settle = measure.sine_settling_time(time, output, start, freq, 0.01, stop - window, stop)
+        figures[f"settle_{name}_us"] = settle * 1e6
     return figures
 
 
@@ -230,6 +307,8 @@ BENCHES = {
     "thd": thd,
     "noise": noise,
     "supply": supply,
+    "drift": drift,
+    "mode": mode,
 }
 
 

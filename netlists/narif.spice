@@ -1,10 +1,10 @@
 * Narif filter top
 .subckt narif inp inn outp outn vcm cal_in cal_th
-+ code0 code1 code2 code3 code4 bias_en cal_en rep_rst chop strobe cmp vdd vss
++ code0 code1 code2 code3 code4 bias_en cal_en rep_rst chop strobe cmp fsel vdd vss
 
 * filter and replica on one bias line
-Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 bias_en_g vdd vss biquad
-Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g vdd vss replica
+Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 bias_en_g bon bhold vdd vss biquad
+Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g cmr cmr vdd vss replica
 Xbias vbp bias_en_g code0_g code1_g code2_g code3_g code4_g vdd vss bias
 Xcmp capp capn strobe_g decision vdd vss strongarm
 
@@ -25,6 +25,14 @@ Xbce cal_en_g cal_en vdd vss sg13g2_buf_1
 Xbrr rst_g rep_rst vdd vss sg13g2_buf_1
 Xbch chop_g chop vdd vss sg13g2_buf_1
 Xbst strobe_g strobe vdd vss sg13g2_buf_1
+Xbfs fsel_g fsel vdd vss sg13g2_buf_1
+
+* bank switches follow fsel awake, and close asleep
+* Asleep the otas pull both nodes to vss, so the banks go in and their hold switches open. An open
+* bank switch would otherwise stand off 0.4 V from the held plate, and leak from vcm at fast_hot.
+Xfsi fselb fsel_g vdd vss sg13g2_inv_1
+Xbon bon bias_en_g fselb vdd vss sg13g2_nand2_1
+Xbho bhold bon vdd vss sg13g2_inv_1
 
 * return the decision to the logic
 Xbcm cmp decision vdd vss sg13g2_buf_1
@@ -33,4 +41,6 @@ Xbcm cmp decision vdd vss sg13g2_buf_1
 XWvbp vbp vss cparasitic c=150f
 XWcm1 cm1 vss cparasitic c=20f
 XWcm2 cm2 vss cparasitic c=10f
+XWbon bon vss cparasitic c=20f
+XWbho bhold vss cparasitic c=20f
 .ends narif

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ["netlists/narif.spice", "netlists/biquad.spice", "netlists/replica.spice"]
-CELLS = ["cells/ota.spice", "cells/bias.spice", "cells/repsw.spice", "cells/strongarm.spice"]
+CELLS = ["cells/ota.spice", "cells/bias.spice", "cells/repsw.spice", "cells/strongarm.spice", "cells/bank.spice"]
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -121,6 +121,10 @@ def estimate(gds, logic_json, liberty):
     # filter and replica capacitors, placed side by side
     mim = sum(own_areas(subcircuits, level)[1] for level in ("biquad", "replica"))
     rows.append(("MIM of biquad and replica", 1, mim))
+
+    # 25 kHz banks, MIM and switches placed beside the node capacitors
+    devices, bank_mim = own_areas(subcircuits, "bank")
+    rows.append(("bank, MIM and switches (estimate)", counts.get("bank", 0), bank_mim + devices))
 
     # logic and its buffers in kit cells
     module = json.loads(Path(logic_json).read_text())["modules"]["narif_cal"]

@@ -18,29 +18,33 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 
 
 def response(runs, label, path):
-    """Magnitude after calibration at each corner, with the held code."""
-    figure, (axis, zoom) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
-    for corner in CORNERS:
+    """Magnitude after calibration at each corner and both levels of fsel, with the held code."""
+    figure, (axis, zoom) = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100)
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
         folder = Path(runs.format(bench="cal", corner=corner))
-        freq, (gain,) = read_table(folder / "cal_ac.txt", 1, complex_values=True)
         levels = read_pairs(folder / "cal_levels.txt")
         code = code_from_levels(levels, levels["cal_done"])
-        for plot in (axis, zoom):
-            plot.semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{corner}, code {code}")
+        for stem, nominal, style in (("cal_ac", 100e3, "-"), ("cal_ac25", 25e3, "--")):
+            freq, (gain,) = read_table(folder / f"{stem}.txt", 1, complex_values=True)
+            magnitude = 20 * np.log10(np.abs(gain))
+            name = f"{corner}, code {code}" if stem == "cal_ac" else None
+            axis.semilogx(freq, magnitude, style, color=color, label=name)
+            zoom.plot(freq / nominal, magnitude, style, color=color)
         print(f"response: {corner} code {code}")
     for plot in (axis, zoom):
         plot.axhline(-3.01, color="grey", linewidth=0.6, linestyle=":")
-        plot.set_xlabel("frequency (Hz)")
         plot.grid(True, which="both", linewidth=0.3)
-    axis.set_xlim(1e3, 1e6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_xlim(1e2, 1e6)
     axis.set_ylim(-40, 3)
     axis.set_ylabel("gain (dB)")
-    axis.legend(fontsize=8, loc="lower left")
-    zoom.axvline(95e3, color="grey", linewidth=0.6)
-    zoom.axvline(105e3, color="grey", linewidth=0.6)
-    zoom.set_xlim(50e3, 200e3)
-    zoom.set_ylim(-8, 1)
-    zoom.set_title("near the corner, 95 and 105 kHz marked", fontsize=8)
+    axis.legend(fontsize=8, loc="lower left", title="fsel low solid, high dashed", title_fontsize=7)
+    zoom.axvline(0.95, color="grey", linewidth=0.6)
+    zoom.axvline(1.05, color="grey", linewidth=0.6)
+    zoom.set_xlim(0.9, 1.1)
+    zoom.set_ylim(-4, -2)
+    zoom.set_xlabel("frequency / nominal corner (100 or 25 kHz)")
+    zoom.set_title("near the corner, 5% marked", fontsize=8)
     figure.suptitle("Frequency response after calibration", fontsize=10)
     figure.text(0.01, 0.01, label, fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))

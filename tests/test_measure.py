@@ -57,6 +57,61 @@ def test_corner_rejects_garbled_data(freq, response):
         measure.corner_frequency(freq, response)
 
 
+# second-order fit
+
+
+def lowpass(freq, corner, quality, gain=1.0, delay=0.0):
+    s = 1j * freq / corner
+    return gain * np.exp(-2j * np.pi * freq * delay) / (s**2 + s / quality + 1)
+
+
+@pytest.mark.parametrize("corner, quality", [(100e3, 1 / np.sqrt(2)), (25e3, 0.72), (100e3, 0.69)])
+def test_fit_recovers_corner_and_quality(corner, quality):
+    freq = np.logspace(2, 6.5, 226)
+    gain, f0, q = measure.fit_second_order(freq, lowpass(freq, corner, quality, gain=0.98))
+    assert f0 == pytest.approx(corner, rel=1e-6)
+    assert q == pytest.approx(quality, rel=1e-6)
+    assert gain == pytest.approx(0.98, rel=1e-6)
+
+
+def test_fit_tells_q_from_its_inverse_and_f0_from_half():
+    freq = np.logspace(3, 6, 151)
+    _, f0, q = measure.fit_second_order(freq, lowpass(freq, 50e3, 0.5))
+    assert f0 == pytest.approx(50e3, rel=1e-6)
+    assert q == pytest.approx(0.5, rel=1e-6)
+
+
+def test_fit_ignores_a_small_delay():
+    freq = np.logspace(3, 6, 151)
+    _, f0, q = measure.fit_second_order(freq, lowpass(freq, 100e3, 0.7071, delay=50e-9))
+    assert f0 == pytest.approx(100e3, rel=1e-6)
+    assert q == pytest.approx(0.7071, rel=1e-6)
+
+
+def test_fit_rejects_a_first_order_response():
+    freq = np.logspace(2, 6, 201)
+    with pytest.raises(MeasureError):
+        measure.fit_second_order(freq, 1 / (1 + 1j * freq / 1e4))
+
+
+def test_fit_needs_points_below_the_limit():
+    freq = np.logspace(3, 6, 6)
+    with pytest.raises(MeasureError):
+        measure.fit_second_order(freq, lowpass(freq, 100e3, 0.7071))
+
+
+@pytest.mark.parametrize(
+    "freq, response",
+    [
+        (np.array([1.0, 2.0, np.nan]), np.array([1.0, 0.5, 0.1])),
+        (np.array([1.0, 2.0, 3.0]), np.array([1.0, 0.5])),
+    ],
+)
+def test_fit_rejects_garbled_data(freq, response):
+    with pytest.raises(MeasureError):
+        measure.fit_second_order(freq, response)
+
+
 # settling time
 
 
@@ -102,6 +157,49 @@ def test_settling_rejects_an_event_outside_the_record():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError):
         measure.settling_time(time, np.ones_like(time), 20e-6, 0.01)
+
+
+# settling onto a sine
+
+
+def disturbed_sine(start=100e-6, tau=8e-6, kick=0.02, offset=0.003, end=500e-6):
+    """A 10 kHz sine of 50 mV on an offset, with a decaying step added at start."""
+    time = np.linspace(0, end, 50001)
+    steady = offset + 0.05 * np.sin(2 * np.pi * 10e3 * time + 0.3)
+    since = np.maximum(time - start, 0)
+    return time, steady + np.where(time >= start, kick * np.exp(-since / tau), 0.0)
+
+
+@pytest.mark.parametrize("tau", [4e-6, 8e-6])
+def test_sine_settling_of_a_decaying_kick(tau):
+    time, value = disturbed_sine(tau=tau)
+    settle = measure.sine_settling_time(time, value, 100e-6, 10e3, 0.01, 300e-6, 500e-6)
+    assert settle == pytest.approx(tau * np.log(0.02 / 0.0005), rel=5e-3)
+
+
+def test_sine_settling_scales_the_band_with_the_tolerance():
+    time, value = disturbed_sine()
+    settle = measure.sine_settling_time(time, value, 100e-6, 10e3, 0.02, 300e-6, 500e-6)
+    assert settle == pytest.approx(8e-6 * np.log(0.02 / 0.001), rel=5e-3)
+
+
+def test_sine_settling_of_a_clean_sine_is_zero():
+    time, value = disturbed_sine(kick=0.0)
+    assert measure.sine_settling_time(time, value, 100e-6, 10e3, 0.01, 300e-6, 500e-6) == 0.0
+
+
+def test_sine_settling_fails_when_still_moving_in_the_window():
+    time, value = disturbed_sine(tau=200e-6)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.sine_settling_time(time, value, 100e-6, 10e3, 0.01, 300e-6, 500e-6)
+
+
+@pytest.mark.parametrize("start, fit_from, fit_to", [(100e-6, 450e-6, 500e-6), (350e-6, 300e-6, 500e-6),
+                                                     (100e-6, 300e-6, 600e-6)])
+def test_sine_settling_rejects_a_bad_window(start, fit_from, fit_to):
+    time, value = disturbed_sine()
+    with pytest.raises(MeasureError):
+        measure.sine_settling_time(time, value, start, 10e3, 0.01, fit_from, fit_to)
 
 
 # distortion

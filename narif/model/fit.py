@@ -71,6 +71,13 @@ def resistance(conductance):
     return 1.0 / conductance
 
 
+def error_pct(model, transistor):
+    """How far the model's figure lies from the transistors', in percent of the latter."""
+    if not (np.isfinite(model) and np.isfinite(transistor) and transistor > 0):
+        raise MeasureError(f"error_pct: no comparison of {model:.6g} with {transistor:.6g}")
+    return float(abs(model - transistor) / transistor * 100)
+
+
 NETLIST_LINE = re.compile(r"^[Xx]\S*\s")
 
 

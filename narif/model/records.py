@@ -15,7 +15,7 @@ from narif.model import sim
 CORNERS = ("typ", "slow_cold", "fast_hot")
 LIMITS = sim.ROOT / "signoff" / "narif.limits.toml"
 EXTRACTED_OTA = sim.ROOT / "build" / "extracted" / "ota.spice"
-SCHEMATIC_CELLS = ("bias", "repsw", "strongarm")
+SCHEMATIC_CELLS = ("bias", "repsw", "strongarm", "bank")
 WORK = sim.ROOT / "build" / "records"
 
 THD_FREQ = 10e3
@@ -268,12 +268,11 @@ def trim_corner(setup, settings):
     cells = sim.transconductor(setup, list(CODES))
     crep_passive = replica_capacitance(setup)
     passive = sim.biquad_capacitors(setup)
+    banks = sim.biquad_banks(setup)
     parameters = {}
     for code, cell in cells.items():
-        _, totals = sim.biquad_capacitance(setup, cell, passive)
-        parameters[code] = sim.Parameters(
-            gm=cell["gm"], vlim=cell["vlim"], rout=cell["rout"], c1=totals["node1"], c2=totals["node2"]
-        )
+        _, _, totals, added = sim.biquad_capacitance(setup, cell, passive, banks)
+        parameters[code] = sim.Parameters.from_cell(cell, totals, added)
     fc_codes = sim.model_corner(setup, [parameters[code] for code in CODES], stem="model_ac_codes")
 
     # the search for each Gm scale, then the filter at the landed code with that scale

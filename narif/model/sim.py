@@ -24,12 +24,14 @@ FIT_SPAN = 0.1
 SWEEP_SPAN = 0.4
 SWEEP_STEP = 0.005
 CAP_FREQ = 100e3
+BANK_FREQ = 25e3
 ADC_LOAD = 0.25e-12
 SOURCE_RESISTANCE = 1e3
 VCM = 0.4
 
 OTA_PORTS = {"inputs": slice(0, 2), "outputs": slice(2, 4)}
 CAPACITORS = {"cap_cmim", "cparasitic"}
+BANK_STATES = {"on": ("high", "0"), "off": ("0", "high")}
 
 ERROR_LINE = re.compile(
     r"^\s*(error\b|.*simulation interrupted|.*doanalyses:|.*run simulation\(s\) aborted"
@@ -61,11 +63,28 @@ class Parameters:
     rout: float
     c1: float
     c2: float
+    c1bank: float = 0.0
+    c2bank: float = 0.0
+    fsel: int = 0
+
+    @classmethod
+    def from_cell(cls, cell, totals, added):
+        """Parameters of one transconductor's fit on the node totals and the banks' capacitance."""
+        return cls(
+            gm=cell["gm"],
+            vlim=cell["vlim"],
+            rout=cell["rout"],
+            c1=totals["node1"],
+            c2=totals["node2"],
+            c1bank=added["node1"],
+            c2bank=added["node2"],
+        )
 
     def model_card(self, name):
         return (
             f".model {name} narif_biquad gm={self.gm:.6e} vlim={self.vlim:.6e} "
-            f"rout={self.rout:.6e} c1={self.c1:.6e} c2={self.c2:.6e}"
+            f"rout={self.rout:.6e} c1={self.c1:.6e} c2={self.c2:.6e} "
+            f"c1bank={self.c1bank:.6e} c2bank={self.c2bank:.6e} fsel={self.fsel:d}"
         )
 
 
@@ -123,7 +142,7 @@ def run(setup, stem, text):
 
 
 def search(setup):
-    """The code that the .ac search lands on, and the transistors' -3 dB frequency there."""
+    """The code that the .ac search lands on, and the transistors' -3 dB frequencies there, fsel low and high."""
     values = {"HEADER": setup.header, "NETLIST": setup.netlist, "STDCELLS": STDCELLS}
     run(setup, "search", compose("search.sp", values))
     return read_search(setup.folder, setup.vdd)
@@ -131,8 +150,11 @@ def search(setup):
 
 def read_search(folder, vdd):
     code = post.code_from_levels(post.read_pairs(folder / "search_code.txt"), vdd)
-    freq, (response,) = post.read_table(folder / "search_ac.txt", 1, complex_values=True)
-    return code, measure.corner_frequency(freq, response)
+    corners = []
+    for name in ("search_ac.txt", "search_ac_fsel.txt"):
+        freq, (response,) = post.read_table(folder / name, 1, complex_values=True)
+        corners.append(measure.corner_frequency(freq, response))
+    return code, corners[0], corners[1]
 
 
 def transconductor(setup, codes):
@@ -198,6 +220,68 @@ def node_capacitance(setup, netlist, subckt, pairs):
     }
 
 
+def bank_deck(setup, netlist, subckt, pairs):
+    """A deck of the subcircuit's banks alone, each node pair's banks once switched on and once off."""
+    instances = fit.instances(netlist.read_text(), subckt, {"bank"})
+    if not instances:
+        raise MeasureError(f"{netlist.name}: no bank in {subckt}")
+    placed = {frozenset(pair) for pair in pairs.values()}
+    stray = [name for name, nodes, _, _ in instances if frozenset(nodes[0:2]) not in placed]
+    if stray:
+        raise MeasureError(f"{netlist.name}: bank {', '.join(stray)} sits on no integrating node")
+
+    lines = [
+        f"Narif {subckt} banks for the model",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        "",
+        "* plates held at vcm, gates at the rails",
+        f"Vvcm bank_vcm 0 {VCM}",
+        "Vhigh high 0 {vdd}",
+        "",
+    ]
+    tags = []
+    for tag, (positive, negative) in pairs.items():
+        for state, (on, hold) in BANK_STATES.items():
+            copy = f"{tag}_{state}"
+            tags.append(copy)
+            lines.append(f"* {positive} and {negative} driven, banks {state}")
+            names = {positive: f"{copy}_p", negative: f"{copy}_n"}
+            for name, nodes, model, parameters in instances:
+                if set(nodes[0:2]) == {positive, negative}:
+                    mapped = [names[node] for node in nodes[0:2]] + ["bank_vcm", on, hold, "0"]
+                    lines.append(f"{name}_{copy} {' '.join(mapped)} {model} {parameters}".rstrip())
+            lines.append(f"V{copy}_p {copy}_p 0 dc {VCM} ac 0.5")
+            lines.append(f"V{copy}_n {copy}_n 0 dc {VCM} ac 0.5 180")
+            lines.append("")
+    lines += [".control", "set num_threads=1", "ac dec 10 1k 1meg"]
+    lines += [f"let y_{copy} = -i(v{copy}_p) / 0.5" for copy in tags]
+    lines += [f"wrdata {subckt}_banks.txt {' '.join(f'y_{copy}' for copy in tags)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_banks(folder, subckt, pairs):
+    """Capacitance per side of each node pair's banks, on and off, at the 25 kHz corner."""
+    tags = [(tag, state) for tag in pairs for state in BANK_STATES]
+    freq, admittances = post.read_table(folder / f"{subckt}_banks.txt", len(tags), complex_values=True)
+    banks = {tag: {} for tag in pairs}
+    for (tag, state), admittance in zip(tags, admittances):
+        banks[tag][state] = fit.admittance_at(freq, admittance, BANK_FREQ)[1]
+    for tag, values in banks.items():
+        if not values["on"] > values["off"]:
+            raise MeasureError(
+                f"{subckt}: the banks on {tag} add no capacitance when on "
+                f"({values['on'] * 1e12:.3g} pF against {values['off'] * 1e12:.3g} pF off), so a gate is swapped"
+            )
+    return banks
+
+
+def bank_capacitance(setup, netlist, subckt, pairs):
+    """Capacitance per side of the banks on each node pair, on and off, from the cell as simulated."""
+    run(setup, f"{subckt}_banks", bank_deck(setup, netlist, subckt, pairs))
+    return read_banks(setup.folder, subckt, pairs)
+
+
 def terminals_on(netlist, subckt, positive, negative):
     """How many ota outputs and inputs of the subcircuit sit on one differential node pair."""
     counts = {"outputs": 0, "inputs": 0}
@@ -215,28 +299,53 @@ def biquad_capacitors(setup):
     return node_capacitance(setup, ROOT / "netlists" / "biquad.spice", "biquad", BIQUAD_NODES)
 
 
-def biquad_capacitance(setup, cell, passive=None):
-    """C1 and C2 per side: the biquad's capacitors and the ota terminals on each node."""
+def biquad_banks(setup):
+    return bank_capacitance(setup, ROOT / "netlists" / "biquad.spice", "biquad", BIQUAD_NODES)
+
+
+def node_totals(passive, banks, cell, counts):
+    """C per side with fsel low, and what the banks add with fsel high.
+
+    With fsel low each node keeps its open banks' switch capacitance, so that goes into C1 and C2.
+    """
+    totals, added = {}, {}
+    for tag in passive:
+        terminals = counts[tag]["outputs"] * cell["cout"] + counts[tag]["inputs"] * cell["cin"]
+        totals[tag] = passive[tag] + banks[tag]["off"] + terminals
+        added[tag] = banks[tag]["on"] - banks[tag]["off"]
+    return totals, added
+
+
+def biquad_capacitance(setup, cell, passive=None, banks=None):
+    """C1 and C2 per side, and the banks' addition: capacitors, banks and ota terminals on each node."""
     netlist = ROOT / "netlists" / "biquad.spice"
     if passive is None:
         passive = biquad_capacitors(setup)
-    totals = {}
-    for tag, (positive, negative) in BIQUAD_NODES.items():
-        counts = terminals_on(netlist, "biquad", positive, negative)
-        totals[tag] = passive[tag] + counts["outputs"] * cell["cout"] + counts["inputs"] * cell["cin"]
-    return passive, totals
+    if banks is None:
+        banks = biquad_banks(setup)
+    counts = {tag: terminals_on(netlist, "biquad", *pair) for tag, pair in BIQUAD_NODES.items()}
+    totals, added = node_totals(passive, banks, cell, counts)
+    return passive, banks, totals, added
 
 
 def characterise(setup):
     """Code, transistor corner and model parameters at the setup's corner."""
-    code, fc_transistor = search(setup)
-    say(f"search landed on code {code}, transistors at {fc_transistor / 1e3:.2f} kHz")
-    cell = transconductor(setup, [code])[code]
-    passive, totals = biquad_capacitance(setup, cell)
-    parameters = Parameters(
-        gm=cell["gm"], vlim=cell["vlim"], rout=cell["rout"], c1=totals["node1"], c2=totals["node2"]
+    code, fc_transistor, fc25_transistor = search(setup)
+    say(
+        f"search landed on code {code}, transistors at {fc_transistor / 1e3:.2f} kHz "
+        f"and {fc25_transistor / 1e3:.2f} kHz with fsel high"
     )
-    details = {"code": code, "fc_transistor": fc_transistor, "cell": cell, "passive": passive}
+    cell = transconductor(setup, [code])[code]
+    passive, banks, totals, added = biquad_capacitance(setup, cell)
+    parameters = Parameters.from_cell(cell, totals, added)
+    details = {
+        "code": code,
+        "fc_transistor": fc_transistor,
+        "fc25_transistor": fc25_transistor,
+        "cell": cell,
+        "passive": passive,
+        "banks": banks,
+    }
     return parameters, details
 
 

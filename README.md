@@ -1,10 +1,12 @@
 # Narif
 
-Narif is a self-tuning 100 kHz anti-alias low-pass for IHP SG13G2. It is a fully differential
-second-order Butterworth gm-C biquad that runs from 1.2 V (1.14 to 1.32 V, 0 to 70 C) ahead of the
-ADC of a bioimpedance channel. At power-on a successive-approximation search trims the bias current
-of every transconductor against a replica integrator, and the 5-bit code is held from then on. The
-filter then sleeps and wakes on a pin in microseconds without losing its code.
+Narif is a self-tuning anti-alias low-pass for IHP SG13G2, with a 100 kHz corner and a selectable
+25 kHz one. It is a fully differential second-order Butterworth gm-C biquad that runs from 1.2 V
+(1.14 to 1.32 V, 0 to 70 C) ahead of the ADC of a bioimpedance channel. At power-on a
+successive-approximation search trims the bias current of every transconductor against a replica
+integrator, and the 5-bit code is held from then on. The filter then sleeps and wakes on a pin in
+microseconds without losing its code. The pin `fsel` switches a bank of three times each node's
+capacitance onto both integrating nodes, which moves the corner to 25 kHz with the same code.
 
 Every block is transistors on the kit's devices, and the calibration logic runs in ngspice through
 d_cosim and Icarus. The transconductor is drawn (`layout/ota.py`) and every bench simulates its
@@ -13,11 +15,14 @@ extracted netlist. The other blocks are simulated from their schematics with est
 ## Block diagram
 
 ```
-            +-------------------- biquad ---------------------+
- inp, inn --+-> Gin -+-> node 1 (C1) -> G2 -+-> node 2 (C2) --+--> outp, outn
-            |        ^         |            |                 |     (ADC driver, 0.25 pF)
-            |        +-- Gq <--+            +------> Gfb -----+
-            +------------------------------ vbp ---------------+
+            +----------------------- biquad ------------------------+
+ inp, inn --+-> Gin -+-> node 1 (C1) --> G2 -+-> node 2 (C2) -------+--> outp, outn
+            |        ^    |    |             |      |               |     (ADC driver, 0.25 pF)
+            |        +----+ Gq |             +------)----> Gfb -----+
+            |            bank x1               bank x2
+            |              ^                     ^
+ fsel ------)--------------+---------------------+   (3 C per node when fsel is high)
+            +------------------------------ vbp ---------------------+
                                              |
  cal_in, cal_th, vcm --> repsw --> ota --> Crep --> strongarm --> narif_cal (SystemVerilog)
                          replica             |                      |
@@ -29,8 +34,14 @@ Each transconductor (`ota`) is a PMOS-input folded cascode whose split-tail pair
 an rppd resistor, so Gm follows x/(1 + x) with x = gm R/2 proportional to the bias current. Four
 boost amplifiers regulate its cascodes, and a differential-difference pair holds its outputs at
 vcm. Gm is the current into each output per volt of differential input and C is the capacitance
-per side, so each node obeys C dv/dt = 2 Gm vin. With Gm = 4.44 uS, C1 = 10 pF and C2 = 20 pF per
-side the corner is 100 kHz and Q = sqrt(C1/C2) = 0.707.
+per side, so each node obeys C dv/dt = 2 Gm vin. With Gm = 4.44 uS, C1 = 9.85 pF and C2 = 20.3 pF
+per side the corner is 100 kHz. Q would be sqrt(C1/C2) = 0.697 for ideal integrators, and the
+otas' excess phase lifts it to 0.707 (`netlists/size_biquad.py`).
+
+Each bank (`bank`) is a floating MIM on NMOS switches, one unit on node 1 and two on node 2, while
+Gm, the code and the common-mode capacitors stay as they are. The bank's MIM is sized so that fc25
+is fc/4 at typ. While `fsel` is low, a small switch holds each bank plate at vcm. Asleep, the bank
+switches close whatever `fsel` is, so that no open switch stands off vcm from a node held at vss.
 
 The search runs on the 1 MHz bench clock. For each bit, the replica's Crep (10 pF per side) is
 preloaded to -(cal_th - vcm) for 2 clocks, integrates cal_in - vcm = 20 mV for 8 clocks with the
@@ -40,69 +51,103 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/narif.toml` on a clean clone of revision
-5a46bc5, the run that `.ci/run` makes, and it ended SIGNOFF PASS. The transconductor in every bench is its drawn layout,
-extracted with its capacitance, and the bias, replica switches, comparator and logic cells are
-simulated from their schematics with estimated wire loads. Signoff labels such a run "schematic",
-because not every block is drawn, and labels the figures of the project's command benches
-"configured". The column "simulated" says what each row was measured on. The limits are the
-specification's, and the datasheet (`doc/datasheet.rst`) carries the same table.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d915df, with an
+empty HOME. Its `signoff run signoff/narif.toml` and `signoff run signoff/ota.toml` both ended
+SIGNOFF PASS, and the whole run took 29 min 23 s on 8 cores, while one block deck of the mode-change
+record shared a core with it for about half that time. A second clean-clone run of revision
+d237378, which changed only block decks, records, scripts of the datasheet and documents, ended
+SIGNOFF PASS on both configurations in 27 min 33 s with an identical `values.csv`. A third
+clean-clone run of revision 8517809, after code was shared between the measurements and the replica's
+netlist lost its second copy, also ended SIGNOFF PASS on both with an identical `values.csv`. It
+took 41 min 33 s because, for its first half, a stray earlier CI run of the same tree shared the
+machine, so its time says nothing about CI on 8 free cores. The transconductor in every bench is its
+drawn layout, extracted with its capacitance, and the bias, replica switches, comparator, banks and
+logic cells are simulated from their schematics with estimated wire loads. Signoff labels such a
+run "schematic", because not every block is drawn, and labels the figures of the project's command
+benches "configured". The column "simulated" says what each row was measured on. The limits are
+the specification's, and the datasheet (`doc/datasheet.rst`) carries the same table. The rows
+fc_hot_wcs and cal_code_hot_wcs run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at
+fast_hot with code 2; their figures stand in the column of the corner they start from.
 
 | row | limit | typ | slow_cold | fast_hot | simulated | signoff's label |
 |---|---|---|---|---|---|---|
-| fc_typ | 95 to 105 kHz | 102.1 |  |  | transistors | schematic |
-| fc | 95 to 105 kHz | 102.1 | 100.8 | 102 | transistors | schematic |
-| fc_mismatch | 95 to 105 kHz | 100.3 to 103.5 (10 samples) |  |  | transistors | schematic |
-| fc_stretch (stretch) | 97 to 103 kHz | 102.1 | 100.8 | 102 | transistors | schematic |
-| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 100.3 to 103.5 (10 samples) |  |  | transistors | schematic |
-| dc_gain | >= 50 dB | 78.42 | 80.08 | 74.48 | extracted ota | schematic |
-| thd | <= -35 dB | -51.91 | -56.79 | -49.32 | transistors | schematic |
-| thd_stretch (stretch) | <= -40 dB | -51.91 | -56.79 | -49.32 | transistors | schematic |
-| wake | <= 25 us | 14.06 | 14.82 | 13.35 | transistors | schematic |
-| noise | <= 150 uVrms | 101.7 | 103 | 107.5 | transistors | schematic |
-| idd_active | <= 180 uA | 19.97 |  |  | transistors | schematic |
-| idd_pd | <= 1 uA |  |  | 0.6444 | transistors | schematic |
-| cmfb_pm | >= 45 deg | 67.69 | 73.04 | 61.65 | transistors | schematic |
-| boost_n_pm | >= 45 deg | 78.64 | 79.78 | 77.48 | transistors | schematic |
-| boost_p_pm | >= 45 deg | 69.43 | 71.72 | 67.15 | transistors | schematic |
-| startup | <= 20 us | 4.876 | 5.829 | 4.233 | transistors | schematic |
-| model_fc | <= 3 % | 1.038 | 1.003 | 1.203 | model against the transistors | schematic |
+| fc_typ | 95 to 105 kHz | 100.1 |  |  | transistors | schematic |
+| fc | 95 to 105 kHz | 100.1 | 99.45 | 99.93 | transistors | schematic |
+| fc_mismatch | 95 to 105 kHz | 98.65 to 100.9 (10 samples) |  |  | transistors | schematic |
+| fc_stretch (stretch) | 97 to 103 kHz | 100.1 | 99.45 | 99.93 | transistors | schematic |
+| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 98.65 to 100.9 (10 samples) |  |  | transistors | schematic |
+| fc25_typ | 23.75 to 26.25 kHz | 25.03 |  |  | transistors | schematic |
+| fc25 | 23.75 to 26.25 kHz | 25.03 | 24.82 | 25.03 | transistors | schematic |
+| fc25_mismatch | 23.75 to 26.25 kHz | 24.66 to 25.22 (10 samples) |  |  | transistors | schematic |
+| fc25_stretch (stretch) | 24.25 to 25.75 kHz | 25.03 | 24.82 | 25.03 | transistors | schematic |
+| fc25_mismatch_stretch (stretch) | 24.25 to 25.75 kHz | 24.66 to 25.22 (10 samples) |  |  | transistors | schematic |
+| dc_gain | >= 50 dB | 78.3 | 79.97 | 74 | extracted ota | schematic |
+| thd | <= -35 dB | -52.28 | -57.74 | -49.95 | transistors | schematic |
+| thd_stretch (stretch) | <= -40 dB | -52.28 | -57.74 | -49.95 | transistors | schematic |
+| wake | <= 25 us | 14.08 | 14.42 | 13.35 | transistors | schematic |
+| noise | <= 150 uVrms | 101.4 | 103.1 | 106.4 | transistors | schematic |
+| idd_active | <= 180 uA | 20.59 |  |  | transistors | schematic |
+| idd_pd | <= 1 uA |  |  | 0.6689 | transistors | schematic |
+| cmfb_pm | >= 45 deg | 66.59 | 72.01 | 60.51 | transistors | schematic |
+| boost_n_pm | >= 45 deg | 78.32 | 79.53 | 77.27 | transistors | schematic |
+| boost_p_pm | >= 45 deg | 69.62 | 71.88 | 67.33 | transistors | schematic |
+| startup | <= 20 us | 4.741 | 5.657 | 4.134 | transistors | schematic |
+| model_fc | <= 3 % | 1.02 | 0.9785 | 1.172 | model against the transistors | schematic |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | flow_route | <= 0 | 0 |  |  | routed layout, extracted | configured |
 | flow_setup | >= 0 ns | 19.23 |  |  | routed layout, extracted | configured |
 | flow_hold | >= 0 ns | 0.1181 |  |  | routed layout, extracted | configured |
-| wake_from_sleep | <= 25 us | 14.06 | 14.8 | 13.35 | transistors | schematic |
-| gm_per_side | 4.22 to 4.66 uS | 4.416 |  |  | extracted ota | schematic |
-| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 100 to 103.2 (10 samples) | transistors | schematic |
-| startup_output | <= 25 us | 13.67 | 17.43 | 10.45 | transistors | schematic |
-| sleep_entry | <= 1000 ns | 3.493 | 4.653 | 2.581 | transistors | schematic |
+| wake_from_sleep | <= 25 us | 14.08 | 14.42 | 13.34 | transistors | schematic |
+| gm_per_side | 4.22 to 4.66 uS | 4.47 |  |  | extracted ota | schematic |
+| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 98.18 to 100.8 (10 samples) | transistors | schematic |
+| q_butterworth | 0.7036 to 0.7106 | 0.7071 | 0.7043 | 0.7103 | transistors | schematic |
+| fc_mismatch_fast_hot_stretch (stretch) | 97 to 103 kHz |  |  | 98.18 to 100.8 (10 samples) | transistors | schematic |
+| cal_code | 2 to 29 | 11 | 26 | 2 | transistors | schematic |
+| fc_hot_wcs | 95 to 105 kHz |  | 100.2 |  | transistors | schematic |
+| cal_code_hot_wcs | 2 to 29 |  | 28 |  | transistors | schematic |
+| sink_margin | >= 50 mV |  |  | 56.21 | extracted ota | schematic |
+| rep_cmfb_pm | >= 45 deg | 59.62 | 66.51 | 52.93 | transistors | schematic |
+| model_fc25 | <= 3 % | 0.1112 | 0.05351 | 0.07649 | model against the transistors | schematic |
+| startup_output | <= 25 us | 12.99 | 16.45 | 9.971 | transistors | schematic |
+| sleep_entry | <= 1000 ns | 3.5 | 4.655 | 2.595 | transistors | schematic |
+| thd25 | <= -35 dB | -47 | -52.11 | -44.84 | transistors | schematic |
+| noise25 | <= 150 uVrms | 60.98 | 64.78 | 61.92 | transistors | schematic |
+| wake25 | <= 100 us | 46.39 | 46.65 | 45.88 | transistors | schematic |
 
-`cal` lands at code 14 at typ, 30 at slow_cold and 4 at fast_hot. The mismatch rows run 10
-fixed-seed samples at typ and at fast_hot, and one sample at typ lands at 103.49 kHz, so the stretch
-row for mismatch is missed. The stretch rows gate nothing.
+`cal` lands at code 11 at typ, 26 at slow_cold and 2 at fast_hot, and at code 28 on ss, 1.14 V,
+70 C with wcs passives, so both ends of the trim keep two spare codes. The fitted Q after
+calibration is 0.7071, 0.7043 and 0.7103, with f0 at 100.14, 99.87 and 99.48 kHz. The mismatch
+rows run 10 fixed-seed samples at typ and at fast_hot, and every sample lands within the stretch
+goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 
-- The `model` bench finds codes 13, 30 and 3 by its own `.ac` search. There the Verilog-A model
-  reads 99.48, 99.85 and 97.85 kHz against 100.52, 100.86 and 99.05 kHz on the transistors, with
-  Gm 4.435, 4.879 and 3.945 uS.
+- fc25/fc is 0.2500 at typ, 0.2495 at slow_cold and 0.2505 at fast_hot. Asleep at fast_hot, the
+  filter draws 2.08 nA from the vcm reference with `fsel` low and with it high.
+- The replica's common-mode loop, at code 29 (the highest code that any corner or crossing
+  reaches), has 59.6, 66.5 and 52.9 deg of phase margin at typ, slow_cold and fast_hot.
+- The `model` bench finds codes 11, 28 and 2 by its own `.ac` search. There the Verilog-A model
+  reads 99.11, 100.18 and 98.76 kHz against 100.14, 101.17 and 99.93 kHz on the transistors, and
+  25.06, 25.26 and 25.05 kHz against 25.03, 25.25 and 25.03 kHz with `fsel` high, with Gm 4.488,
+  4.972 and 4.043 uS.
 - The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
   test.
-- The `flow` bench routed `narif_cal` in 47 s. Its slack is 19.23 ns for setup and 0.366 ns for hold
-  at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
+- The `flow` bench routed and timed `narif_cal` in 74 s. Its slack is 19.23 ns for setup and
+  0.366 ns for hold at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
 - The run's four planted faults were each caught. The fault of the degeneration resistor at half
   its length fails `gm_per_side`, node 1's grounded capacitors at node 2's size fail `cmfb_pm`, and
   the comparator's decision with the wrong sign fails `logic_bench`. In `signoff/ota.toml`, one
   half of the input pair drawn in the other tail's well fails LVS.
 
 The drawn transconductor has its own configuration, `signoff/ota.toml`, which in the same CI run
-gave SIGNOFF PASS: DRC clean, LVS matched, 28094 um2, and an extracted DC gain of 78.42, 80.08 and
-74.48 dB at typ, slow_cold and fast_hot. `doc/plots/ota_layout.png` shows the drawn cell (`make
-plots`). The crossings of the ranges are recorded in `doc/crossings.rst`.
+gave SIGNOFF PASS: DRC clean, LVS matched, 29922 um2, and an extracted DC gain of 78.30, 79.97 and
+74.00 dB at typ, slow_cold and fast_hot. `doc/plots/ota_layout.png` shows the drawn cell (`make
+plots`). The crossings of the ranges are recorded in `doc/crossings.rst`, and the design notes
+"Trim centring" and "Calibration aim" hold the crossings run after the trim was centred.
 
 `signoff/pending` is empty, because every row is met and every part of the specification is
-built. The mismatch of `cal` at slow_cold is run outside CI and is recorded in `doc/crossings.rst`
-(98.99 to 101.65 kHz in all ten samples, six of them at code 31). The datasheet's Known
-limitations lists what else stays open.
+built. Outside CI, `make drift` records the corner's drift after calibration
+(`doc/records/drift.md`) and a block deck records a change of `fsel` while awake
+(`doc/records/mode_change.md`). The datasheet's Known limitations lists what stays open.
 
 The table is printed by `scripts/results_table.py` from the run's `spec/values.csv` and the
 configurations.
@@ -115,8 +160,9 @@ configurations.
 | `inp`, `inn` | in | signal, common mode 0.4 V, full scale 100 mVpp differential |
 | `outp`, `outn` | out | to the ADC driver, which loads each side with 0.25 pF |
 | `vcm` | in | 0.4 V common-mode reference from the ADC, through 10 kOhm |
-| `cal_in`, `cal_th` | in | calibration references, 20 mV and 144 mV above vcm; only their ratio sets the corner |
+| `cal_in`, `cal_th` | in | calibration references, 20 mV and 143.9 mV above vcm; only their ratio sets the corner |
 | `clk`, `rst_n`, `wake` | in | 1 MHz calibration clock, power-on reset, filter on |
+| `fsel` | in | corner select, static: low for 100 kHz, high for 25 kHz |
 | `code[4:0]`, `cal_done` | out | held trim code, search finished |
 
 The top netlist `narif` (`netlists/narif.spice`) takes the logic's outputs before the kit's
@@ -148,41 +194,46 @@ the logic in kit cells for the power-down bench, the transconductor's layout in
 Verilog-A model in `build/model/narif_biquad.osdi`. Records too long for CI run on the model with
 `make thd-sweep` and `make trim-search`, which write `doc/records/`. `make flow` takes the
 calibration logic through the stock flow alone, `make logic` runs its testbenches, `make area`
-prints the area estimate, `make offset` runs the offset bench over 10 mismatch samples, and `make
-datasheet-plots` draws the datasheet's response and wake plots from a run's folders. `.ci/run` installs what is missing and runs
-`make test`.
+prints the area estimate, `make offset` runs the offset bench over 10 mismatch samples, `make
+drift` records the corner's drift after calibration, and `make datasheet-plots` draws the
+datasheet's response and wake plots from a run's folders. `.ci/run` installs what is missing and
+runs `make test`.
+
+When you run `signoff sim` by hand, put `build/venv/bin` first on your PATH. The benches' scripts
+run `python3` and need the packages of `build/venv`, which the Makefile puts on the PATH of its own
+targets.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`) and the Python script that sizes it |
-| `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif` |
+| `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`, `bank`) and the Python script that sizes it |
+| `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif`, with the scripts that size their capacitors |
 | `layout/` | `ota.py`, which draws the transconductor with the kit's PCells |
 | `model/` | `narif_biquad.va`, the Verilog-A biquad |
 | `rtl/` | `narif_cal.sv`, the search logic |
 | `flow/` | the design configuration, constraints and Tcl hooks that take `narif_cal` through the kit's stock OpenROAD flow |
-| `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim` |
+| `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim`, and in `records/` the drift deck and its configuration |
 | `narif/` | the measurement code that turns each bench's data into its figures, and the command benches `model`, `logic` and `flow` |
 | `tests/` | pytest cases of the measurement code, the cocotb bench and reset test of the logic (`tests/logic/`), and the planted faults (`tests/faults/`) |
 | `scripts/` | build scripts: the kit's clock-gate model for Icarus, the logic in kit cells, `kit_rules.py` (the substrate-tie distance and the wide-line spacing measured on the drawn transconductor, `make rules`), `layout_png.py` (the picture of the layout in `doc/plots/`) and `results_table.py` (the table above) |
 | `signoff/` | the configurations (`narif.toml` for the filter, `ota.toml` for the drawn transconductor), the locked limits and the pending list |
-| `doc/` | the datasheet (`datasheet.rst`), the design review table, the crossings, the records on the model (`records/`), the plots and the notes on design failures |
+| `doc/` | the datasheet (`datasheet.rst`), the design review table, the crossings, the records (`records/`: on the model, the drift after calibration and the change of `fsel`), the plots and the notes on design failures |
 
 ## Benches
 
 | bench | what it does | figures |
 |---|---|---|
-| `cal` | calibrates in transient with the logic in d_cosim, then `.ac` with the held code | `fc_khz`, `code` |
-| `ota_gain` | one ota with CMFB, open loop at DC through 1e15 H, loaded by node 2 and the next ota, at codes 0, 13, 31 and its `code` parameter | `gain_db`, `gm_us`, and the saturation margins of the cascodes and sinks at `code` (`casn_margin_mv`, `casp_margin_mv`, `sink_margin_mv`) |
-| `thd` | 100 mVpp differential at 10 kHz, FFT of four periods of the output | `thd_db` |
-| `wake` | calibrates, sleeps 10 us and wakes with 50 mV differential at the input; then starts asleep from the DC operating point with the held code and wakes | `settle_us` and each run's, `sleep_entry_ns` (the output integrator's `asleep` line at its rail after bias_en falls) |
-| `noise` | `.noise` from 100 Hz to 100 kHz, input-referred | `in_uvrms` |
-| `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic` | `active_ua`, `pd_ua` |
-| `stab` | loop gains by Middlebrook's double injection: CMFB on node 1 with its three loops broken at once, and the boost loops of one ota | `cmfb_pm_deg`, `boost_n_pm_deg`, `boost_p_pm_deg` |
+| `cal` | calibrates in transient with the logic in d_cosim, then `.ac` with the held code at both levels of `fsel` | `fc_khz`, `code`, `f0_khz` and `q` (a second-order low-pass fitted to the response), `fc25_khz` |
+| `ota_gain` | one ota with CMFB, open loop at DC through 1e15 H, loaded by node 2 and the next ota, at codes 0, 11 (where typ lands), 31 and its `code` parameter | `gain_db`, `gm_us`, and the saturation margins of the cascodes and sinks at `code` (`casn_margin_mv`, `casp_margin_mv`, `sink_margin_mv`) |
+| `thd` | 100 mVpp differential at 10 kHz, FFT of four periods of the output, then the same with `fsel` high | `thd_db`, `thd25_db` |
+| `wake` | calibrates, sleeps 10 us and wakes with 50 mV differential at the input; then starts asleep from the DC operating point with the held code and wakes, at each level of `fsel` | `settle_us` and each run's at 100 kHz, `settle25_us`, `sleep_entry_ns` (the output integrator's `asleep` line at its rail after bias_en falls) |
+| `noise` | `.noise` from 100 Hz to 100 kHz, input-referred, then from 100 Hz to 25 kHz with `fsel` high | `in_uvrms`, `in25_uvrms` |
+| `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic`, and the current drawn from the vcm reference asleep at both levels of `fsel` | `active_ua`, `pd_ua`, `pd_vcm_ua`, `pd25_vcm_ua` |
+| `stab` | loop gains by Middlebrook's double injection: CMFB on node 1 with its three loops broken at once, the boost loops of one ota, and the replica's common-mode loop driving Crep and the comparator at code 29 | `cmfb_pm_deg`, `boost_n_pm_deg`, `boost_p_pm_deg`, `rep_cmfb_pm_deg` |
 | `startup` | the whole circuit with 50 mV at the input: supply ramps of 1 us and 100 us with the logic in reset as kit cells, then a wake edge with the code held, timed from the end of each ramp | `settle_us` (reference current within 2%, seen through one more tail copy on `vbp`), `out_settle_us` (output within 1%) |
 | `offset` | the filter with its inputs shorted at 0.4 V and the code from the `.ac` search, one operating point; run over 10 mismatch samples for the datasheet | `offset_mv`, `out_cm_v` |
-| `model` | command: the `.ac` code search on the transistors, a DC sweep and the output conductance of one ota at that code, the capacitors at the corner, then the Verilog-A biquad | `fc_err_pct`, `gm_us`, `rout_mohm`, `vlim_mv`, `c1_pf`, `c2_pf` |
+| `model` | command: the `.ac` code search on the transistors and `.ac` at that code with `fsel` low and high, a DC sweep and the output conductance of one ota at that code, the capacitors at the corner, an `.ac` of the bank cells alone switched on and off (their MIM and switch capacitance per side), then the Verilog-A biquad with `fsel` low and high | `fc_err_pct`, `fc25_err_pct`, `gm_us`, `rout_mohm`, `vlim_mv`, `c1_pf`, `c2_pf`, `c1_bank_pf`, `c2_bank_pf` |
 | `logic` | command: the cocotb bench of `narif_cal` in Icarus for every target code, and the reset test | `failures`, `unknown_outputs` |
 | `flow` | command: `narif_cal` from RTL through the stock flow, then each routed corner timed alone with its extracted parasitics and a 5% derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 

@@ -1,8 +1,9 @@
-# Block testbenches for repsw and strongarm
+# Block testbenches
 
-These decks characterise the replica switches and the comparator on their own. Each is a plain
-ngspice deck that instantiates the cells by name and takes its supply from `{vdd}`, and
-`blocks.toml` lists it as a bench. The sign-off command supplies the models, the corner, the seed
+These decks characterise the replica switches, the comparator and the capacitor bank on their own,
+and follow the calibration of the whole circuit bit by bit. Each is a plain ngspice deck that
+instantiates the cells by name and takes its supply from `{vdd}`, and `blocks.toml` lists it as a
+bench. The sign-off command supplies the models, the corner, the seed
 and the cells, and prints every `name = number` figure. `replica_front.inc` is a fixture that
 places `repsw` between Crep (kit MIMs), the references behind their source impedances and
 estimated ota loads.
@@ -13,6 +14,7 @@ Run one deck at one corner:
 signoff sim benches/blocks/blocks.toml strongarm_decide --corner typ -j 1 --out build/sim/strongarm_decide_typ
 ```
 
+The transconductor is its drawn layout, extracted with its capacitance, as in signoff.
 `blocks.toml` holds the three corners of the specification and three crossings of its ranges,
 and is run by hand, never in CI:
 
@@ -44,6 +46,10 @@ signoff sim benches/blocks/blocks.toml strongarm_offset --corner typ --samples 2
 | `strongarm_idle` | idle current with clk low, 100 us after a decision each way | `idle_high_na`, `idle_low_na` |
 | `strongarm_offset` | input-referred offset of one mismatch sample by bisection | `offset_mv`, `sample_held` |
 | `strongarm_held` | 1 pA into each node with clk low, inputs at 0 V and 0.4 V, out at either level | `held_shift_max_mv_per_pa`, `held_weak_nodes` |
+| `cal_residue` | `cal` with the comparator's input at each strobe, the preload against the pins and the step at each chop | `residue_bit*_mv`, `preload_error_bit*_mv`, `chop_step_bit*_mv`, `code`, `fc_khz` |
+| `fc_codes` | the held filter's `.ac` corner at the codes `first` to `first + count - 1` (`--at first=N`) | `fc_khz_code*` |
+| `mode_change` | the whole filter awake at code 14, 100 mVpp differential at 10 kHz, `fsel` raised at 200 us and lowered at 600 us | `settle_rise_us`, `settle_fall_us` (output within 1% of the amplitude of the sine it ends on, fitted over the last two periods before the next edge) |
+| `bank_switch` | one bank unit in and out at 0.4 V by `.ac` at 25 kHz, one unit asleep, and six sizes of hold switch asleep | `ron_ohm`, `cbank_pf`, `ron_c_w25k` (Ron Cbank 2 pi 25 kHz per side), `coff_ff` (open switch on its node), `asleep_vcm_leak_na`, `hold*_leak_na` |
 | `device_points` | operating points behind the sizing scripts | `tail_ua`, `input_gm_over_id`, `sa_cin_ground_ff` |
 
 A node counts as weak in the held decks when 1 pA moves it by more than 1 mV. A node that an on

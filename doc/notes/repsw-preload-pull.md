@@ -46,5 +46,6 @@ point, so the run gives no value. The cell with the closed output chopper stays 
 ## Status
 
 Open. The cell keeps its output chopper closed during rst, and the error above stands in the
-calibration. At the corners' landing codes it lowers fc by about 0.2% at slow_cold, 1.2% at typ and
-1.6% at fast_hot.
+calibration. The preload then starts the ramp further below the decision point than cal_th sets,
+so the search keeps more current. At the corners' landing codes it raises fc by about 0.2% at
+slow_cold, 1.2% at typ and 1.6% at fast_hot.
