@@ -44,22 +44,25 @@ build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.
 	  narif_cal build/logic/narif_cal_done.ic > $@.tmp
 	mv $@.tmp $@
 
-# transconductor layout, drawn with the kit's PCells by klayout.db
+# drawn cells, each by its own klayout.db script with the kit's PCells
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+GDS := $(DRAWN:%=build/layout/%.gds)
+
 .PHONY: layout
-layout: build/layout/ota.gds rules
+layout: $(GDS) rules
 
-# two of the kit's rules, measured on the drawn transconductor
+build/layout/%.gds: layout/%.py cells/%.spice
+	$${PYTHON_EXE:-python3} layout/$*.py
+
+# two of the kit's rules, measured on every drawn cell
 .PHONY: rules
-rules: build/layout/ota.gds
-	$${PYTHON_EXE:-python3} scripts/kit_rules.py build/layout/ota.gds
+rules: $(GDS)
+	@for gds in $(GDS); do $${PYTHON_EXE:-python3} scripts/kit_rules.py $$gds || exit 1; done
 
-build/layout/ota.gds: layout/ota.py cells/ota.spice
-	$${PYTHON_EXE:-python3} layout/ota.py
-
-# picture of the drawn transconductor, committed with its script
+# pictures of the drawn cells, committed with their script
 .PHONY: plots
-plots: build/layout/ota.gds
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/ota.gds doc/plots/ota_layout.png
+plots: $(GDS)
+	@for cell in $(DRAWN); do 	  $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 # datasheet pictures from named bench runs, for example
 # make datasheet-plots RUNS='build/sim/{bench}_{corner}/spec/{bench}/{corner}' LABEL='...'
@@ -100,9 +103,9 @@ build/model/narif_biquad.osdi: model/narif_biquad.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the drawn transconductor, extracted as signoff simulates it
-build/extracted/ota.spice: build/layout/ota.gds
-	signoff extract signoff/ota.toml ota
+# drawn cells, extracted as signoff simulates them
+build/extracted/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $*
 
 # records on the model, too long for CI, committed under doc/records
 .PHONY: thd-sweep trim-search
