@@ -63,10 +63,11 @@ xcaspp outp pcg topp vdd sg13_lv_pmos w=16u l=1u
 xcaspn outn pcg_n topn vdd sg13_lv_pmos w=16u l=1u
 
 * Top sources
-* three top-source units carry 0.75 I at 2 Id/gm = 0.11 V (code 31). The cascodes keep a third of
-* I at the largest signal current (50 mV at fast_hot). More would only add the largest noise term.
-xtopp topp vbtop vdd vdd sg13_lv_pmos w=18u l=5u ng=3
-xtopn topn vbtop vdd vdd sg13_lv_pmos w=18u l=5u ng=3
+* 18u/5u carries 0.75 I at 2 Id/gm = 0.11 V (code 31). The cascodes keep a third of I at the
+* largest signal current (50 mV at fast_hot). More would only add the largest noise term. Two
+* fingers, so that one sits on each side of the input pair.
+xtopp topp vbtop vdd vdd sg13_lv_pmos w=18u l=5u ng=2
+xtopn topn vbtop vdd vdd sg13_lv_pmos w=18u l=5u ng=2
 
 * NMOS cascode boosters
 * PMOS input, so it works with its inputs 0.2 V above vss. Tail about I/8 from half a top-source

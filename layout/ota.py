@@ -42,10 +42,12 @@ ROW_MARGIN = 0.5
 # left to right. A PMOS group names the net of its own well.
 # An item is a device of the schematic, "NAME:2" for one of two halves that are placed
 # common-centroid, "NAME:2+d" for half of the fingers with a dummy finger at each end, or
-# "dummy:NAME" for a dummy the size of one half of NAME.
+# "dummy:NAME" for a dummy the size of one half of NAME. A "|" marks the row's axis of symmetry,
+# which is placed over the input pair's centre, so that the halves of each pair straddle it.
 ROWS = [
     ("n", False, [
-        (None, ["xsinkp", "xsinkcmp", "xcasnp", "xmbn", "xcmdiode", "xcasnn", "xsinkcmn", "xsinkn"]),
+        (None, ["xmbn", "xsinkp:2", "xsinkn:2", "xsinkcmp:2", "xsinkcmn:2", "xcasnp:2", "xcasnn:2", "|",
+                "xcasnn:2", "xcasnp:2", "xsinkcmn:2", "xsinkcmp:2", "xsinkn:2", "xsinkp:2", "xcmdiode"]),
     ]),
     ("n", False, [
         (None, ["xpbtailp_bot", "xpbtailp_top", "xcopy_bot", "xcopy_top", "xmb3_top", "xmb3_bot", "xrefn_bot",
@@ -55,11 +57,12 @@ ROWS = [
         (None, ["xrdeg"]),
     ]),
     ("p", False, [
-        ("vdd", ["xmb1", "xmb2", "xmb5", "xmbp", "xtopp", "xcaspp", "xtailp"]),
+        ("vdd", ["xmb1", "xmb2", "xmb5", "xmbp", "xtopp:2", "xtopn:2", "xcaspp:2", "xcaspn:2", "xtailp:2",
+                 "xtailn:2"]),
         ("tailp", ["xinp:2+d"]),
-        ("tailn", ["xinn:2+d", "xinn:2+d"]),
+        ("tailn", ["xinn:2+d", "|", "xinn:2+d"]),
         ("tailp", ["xinp:2+d"]),
-        ("vdd", ["xtailn", "xcaspn", "xtopn"]),
+        ("vdd", ["xtailn:2", "xtailp:2", "xcaspn:2", "xcaspp:2", "xtopn:2", "xtopp:2"]),
     ]),
     ("n", False, [
         (None, ["dummy:xpbinp", "xpbinp:2", "xpbrefp:2", "xpbrefp:2", "xpbinp:2", "dummy:xpbinp",
@@ -168,6 +171,8 @@ class Row:
         self.top = 0.0
         self.bottom = TAP_STRIP[0]
         self.right = 0.0
+        self.axis = None
+        self.centres = {}
 
     def stub(self, direction, net, x, y):
         (self.down if direction == "down" else self.up).append((net, x, y))
@@ -187,6 +192,8 @@ def expand(item, devices, well_net):
         return device["model"], device["w"], device["l"], device["ng"], drain, gate, source, False
     if part == "2" and device["ng"] == 1:
         return device["model"], device["w"] / 2, device["l"], 1, drain, gate, source, False
+    if part == "2" and device["ng"] % 2 == 0:
+        return device["model"], device["w"] / 2, device["l"], device["ng"] // 2, drain, gate, source, False
     if part == "2+d" and device["ng"] % 2 == 0:
         fingers = device["ng"] // 2
         finger = device["w"] / device["ng"]
@@ -315,11 +322,17 @@ def build_row(drawing, number, kind, groups, devices):
         x += TAP_LANE
         heights = []
         for item in items:
+            if item == "|":
+                row.axis = x - DEVICE_GAP / 2
+                continue
             if kind == "r":
                 x = draw_resistor(drawing, row, x, devices[item]) + DEVICE_GAP
                 continue
             model, width, length, fingers, drain, gate, source, dummy = expand(item, devices, well_net)
+            left = x
             x = draw_mos(drawing, row, x, model, width, length, fingers, drain, gate, source, dummy) + DEVICE_GAP
+            if ":" in item and not item.startswith("dummy:"):
+                row.centres.setdefault(item.split(":")[0], []).append((left + x - DEVICE_GAP) / 2)
             heights.append(max(width / fingers, 0.3))
         group_right = x - DEVICE_GAP
 
@@ -358,8 +371,24 @@ def main():
         row.mirrored = mirrored
         rows.append(row)
         for _, items in groups:
-            placed.update(item.split(":")[-1] if item.startswith("dummy:") else item.split(":")[0] for item in items)
+            placed.update(item.split(":")[-1] if item.startswith("dummy:") else item.split(":")[0]
+                          for item in items if item != "|")
         print(f"row {number} ({kind}): {len(row.down) + len(row.up)} stubs, {row.right:.1f} um wide")
+    # align every row's axis over the input pair's centre
+    axes = [row.axis for row in rows if row.axis is not None]
+    centre = max(axes)
+    for row in rows:
+        if row.axis is None:
+            continue
+        shift = centre - row.axis
+        row.down = [(net, x + shift, y) for net, x, y in row.down]
+        row.up = [(net, x + shift, y) for net, x, y in row.up]
+        row.right += shift
+        row.shift = shift
+        for name, xs in sorted(row.centres.items()):
+            offset = sum(xs) / len(xs) + shift - centre
+            print(f"  {name}: halves centred {offset:+.2f} um from the pair's centre")
+
     missing = set(devices) - placed - set(CAPACITORS)
     missing = {name for name in missing if not devices[name]["model"].startswith("cparasitic")}
     if missing:
@@ -436,7 +465,8 @@ def main():
     # place row cells
     for row, base in zip(rows, row_y):
         mirror = db.Trans.M0 if row.mirrored else db.Trans.R0
-        drawing.top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(mirror, db.Vector(0, um(base)))))
+        shift = getattr(row, "shift", 0.0)
+        drawing.top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(mirror, db.Vector(um(shift), um(base)))))
 
     # run stubs from the bars to the tracks
     drops = [dict() for _ in channels]
