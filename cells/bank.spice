@@ -3,9 +3,25 @@
 .subckt bank np nn vcm on hold vss
 
 * Floating MIM, 15 pF between the plates, sized so that fc25 = fc/4 at typ
-* Two halves with plates swapped, so each plate sees the same bottom-plate parasitic.
-xca pa pb cap_cmim w=70.75u l=70.75u
-xcb pb pa cap_cmim w=70.75u l=70.75u
+* Two halves with plates swapped, so each plate sees the same bottom-plate parasitic. Each half is
+* eight units, together the capacitance of one 70.75 um square less the drawn bank's own plate and
+* wiring capacitance (cells/size_bank.py).
+xca_1 pa pb cap_cmim w=24.88u l=24.88u
+xca_2 pa pb cap_cmim w=24.88u l=24.88u
+xca_3 pa pb cap_cmim w=24.88u l=24.88u
+xca_4 pa pb cap_cmim w=24.88u l=24.88u
+xca_5 pa pb cap_cmim w=24.88u l=24.88u
+xca_6 pa pb cap_cmim w=24.88u l=24.88u
+xca_7 pa pb cap_cmim w=24.88u l=24.88u
+xca_8 pa pb cap_cmim w=24.88u l=24.88u
+xcb_1 pb pa cap_cmim w=24.88u l=24.88u
+xcb_2 pb pa cap_cmim w=24.88u l=24.88u
+xcb_3 pb pa cap_cmim w=24.88u l=24.88u
+xcb_4 pb pa cap_cmim w=24.88u l=24.88u
+xcb_5 pb pa cap_cmim w=24.88u l=24.88u
+xcb_6 pb pa cap_cmim w=24.88u l=24.88u
+xcb_7 pb pa cap_cmim w=24.88u l=24.88u
+xcb_8 pb pa cap_cmim w=24.88u l=24.88u
 
 * Bank switches
 * 303 ohm at slow_cold, so Ron Cbank 2 pi 25 kHz is 0.0016 per side. Open, each adds 6.8 fF to its

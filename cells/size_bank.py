@@ -32,6 +32,11 @@ HOLD_LEAK_FAST = {
 }
 PLATES = 6
 
+# Drawn bank: each half in UNITS squares, with the plate and wiring capacitance per side that the
+# bank_cap bench measured on the extracted bank at typ with 24.98 um units
+UNITS = 8
+DRAWN_LOAD = 249e-15
+
 CORNER_RATIO = 4.0
 SELECT_FREQ = 25e3
 RON_BUDGET = 0.003
@@ -74,6 +79,13 @@ def main():
           f"unit {2 * mim(side, side) * 1e12:.2f} pF")
     if FC_RATIO_MEASURED is not None:
         print(f"  fc25/fc expected {lift * ideal_ratio(4 * mim(side, side)):.4f}")
+
+    # units of the drawn bank, less its own plate and wiring capacitance
+    drawn_half = mim(side, side) - DRAWN_LOAD / 4
+    unit_side = float(np.round(square_side(drawn_half / UNITS) * 100) / 100)
+    drawn = 4 * UNITS * mim(unit_side, unit_side) + DRAWN_LOAD
+    print(f"drawn half {UNITS} units of w = l = {unit_side:.2f} um, {drawn * 1e12:.3f} pF per side with its load, "
+          f"{100 * (drawn / (4 * mim(side, side)) - 1):+.3f}% against the {side:.2f} um halves")
 
     # on-resistance against the bank on each node
     unit = 4 * mim(side, side) * CAP_SLOW
