@@ -27,7 +27,7 @@ GROUPS = {"c1": ("c1a", "c1p"), "c2": ("c2a", "c2p"), "crep": ("cra", "crgp")}
 # typ runs of the caps_ratio bench on the extracted array with three unit sides (um), interpolated in
 # between. The MIMs are sized so that the array with this load gives today's per-side capacitance.
 LOAD_SIDES = (6.14, 6.62, 7.445)
-LOADS = {"c1": (0.0448, 0.0422, 0.0405), "c2": (0.0388, 0.0360, 0.0331), "crep": (0.0429, 0.0397, 0.0361)}
+LOADS = {"c1": (0.0448, 0.0426, 0.0405), "c2": (0.0388, 0.0361, 0.0331), "crep": (0.0429, 0.0401, 0.0361)}
 
 # The array's wiring does not follow the MIM corners, so its C1/C2 moves about 0.05% either way at
 # slow_cold and fast_hot. The corners leave Q more room above than below, so C1/C2 aims 0.095% high.

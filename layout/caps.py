@@ -95,14 +95,17 @@ def arrange(units):
         if any(lower + upper > ROWS for lower, upper in zip(lowers, uppers)):
             raise SystemExit(f"{group}: more units than a column of {ROWS} holds")
 
-        # turn each pair the way that brings the capacitors' own centroids nearest the centre
+        # turn and stack each pair the way that brings the capacitors' own centroids nearest the centre
         best = None
-        for turns in itertools.product((0, 1), repeat=len(places)):
+        for turns in itertools.product(range(4), repeat=len(places)):
             trial, moments = {}, {floating: [0.0, 0.0], grounded: [0.0, 0.0]}
             for index, lower, upper, turn in zip(places, lowers, uppers, turns):
-                low, high = (floating, grounded) if turn == 0 else (partner[floating], partner[grounded])
+                first, second = (floating, grounded) if turn % 2 == 0 else (partner[floating], partner[grounded])
+                runs = [first] * lower + [second] * upper
+                if turn >= 2:
+                    runs.reverse()
                 below = (ROWS - lower - upper) // 2
-                rows = [None] * below + [low] * lower + [high] * upper
+                rows = [None] * below + runs
                 trial[index] = rows + [None] * (ROWS - len(rows))
                 for row, name in enumerate(trial[index]):
                     for own, x, y in ((name, index + 0.5, row - (ROWS - 1) / 2),

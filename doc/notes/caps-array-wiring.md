@@ -17,5 +17,5 @@ model (on one 6.45 um unit, 0.48 fF between the plates, 0.9 fF from the top plat
 the bottom plate to the substrate). It adds 3.6% to 4.2% per side and depends on the node, so C1/C2
 would have risen by 0.6%. `cells/size_caps.py` therefore sizes the MIMs so that the array with its
 measured load gives today's per-side capacitance. The load is interpolated between the unit sides
-that were extracted, and the prediction at the chosen 6.62 um unit (C1/C2 0.47134, Crep/sqrt(C1 C2)
-0.71045) agrees with `signoff run signoff/caps.toml` at typ to five digits.
+that were extracted, and the prediction at the chosen 6.62 um unit (C1/C2 0.47147, Crep/sqrt(C1 C2)
+0.71055) agrees with `signoff run signoff/caps.toml` at typ (0.47148 and 0.71054) to within 0.002%.
