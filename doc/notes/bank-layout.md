@@ -11,7 +11,7 @@ the extracted bank (the `layout` key of `bank`) holds fc25 where it was.
 
 The first row divided the bank's capacitance by a fixed 9.844 pF for node 1, so it moved with the
 MIM corners by 10% either way. The bench now drives node 1's MIMs from the level netlist beside the
-bank, and the ratio holds to 0.1% over the three corners.
+bank, and the ratio stays within 0.12% of typ over the three corners.
 
 The first layout put the Metal3 pads of the port nets 0.8 um apart, 0.2 um between pads, and DRC
 reported two M3.b spaces under 0.21 um. The pads are now 1.0 um apart.
