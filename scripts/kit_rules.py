@@ -52,7 +52,7 @@ def tie_distance(layout, cell):
     n_plus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
     if n_plus.is_empty():
-        raise SystemExit("LU.b: no N+ area outside a well, so the layer map or the file is wrong")
+        return None, None
     if ties.is_empty():
         return float("inf"), None
     boxes = np.array([[box.left, box.bottom, box.right, box.top]
@@ -123,10 +123,13 @@ def main():
 
     # latch-up: N+ within reach of a substrate tie
     worst, where = tie_distance(layout, cell)
-    state = "ok" if worst <= TIE_DISTANCE else "VIOLATION"
-    place = f" at ({where[0]:.2f}, {where[1]:.2f})" if where is not None else ""
-    print(f"LU.b   worst N+ to substrate tie = {worst:.2f} um{place}, limit {TIE_DISTANCE:.0f} um: {state}")
-    failed |= worst > TIE_DISTANCE
+    if worst is None:
+        print(f"LU.b   no N+ area outside a well ({'no active area' if region(layout, cell, ACTIV).is_empty() else 'substrate ties only'}), so nothing to tie")
+    else:
+        state = "ok" if worst <= TIE_DISTANCE else "VIOLATION"
+        place = f" at ({where[0]:.2f}, {where[1]:.2f})" if where is not None else ""
+        print(f"LU.b   worst N+ to substrate tie = {worst:.2f} um{place}, limit {TIE_DISTANCE:.0f} um: {state}")
+        failed |= worst > TIE_DISTANCE
 
     # space beside wide lines
     for name, number, wide_width, space, run in WIDE_LINES:
