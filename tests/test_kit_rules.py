@@ -57,6 +57,11 @@ def test_tie_distance_ignores_n_plus_in_a_well():
     assert distance == pytest.approx(5.0, abs=0.01)
 
 
+def test_cell_of_ties_and_metal_has_nothing_to_tie():
+    layout, cell = build(tie(0, 0, 1, 1) + [(METAL2, (0, 0, 10, 10))])
+    assert rules.tie_distance(layout, cell) == (None, None)
+
+
 # space beside wide lines
 
 
