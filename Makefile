@@ -70,10 +70,10 @@ plots: $(GDS)
 datasheet-plots: $(VENV)/.done
 	$(PYTHON) scripts/datasheet_plots.py '$(RUNS)' '$(LABEL)'
 
-# area of the drawn transconductor and estimate of the whole filter
+# area of the drawn cells and estimate of the whole filter
 .PHONY: area
-area: build/layout/ota.gds build/logic/narif_cal.json
-	$${PYTHON_EXE:-python3} scripts/area_estimate.py build/layout/ota.gds build/logic/narif_cal.json $(KIT_LIBERTY)
+area: $(GDS) build/logic/narif_cal.json
+	$${PYTHON_EXE:-python3} scripts/area_estimate.py build/logic/narif_cal.json $(KIT_LIBERTY) $(GDS)
 
 # untrimmed output offset over mismatch samples, about 7 CPU-minutes
 .PHONY: offset

@@ -37,7 +37,7 @@ Xbias_cm vbp_cm en c0 c1 c2 c3 c4 vdd 0 bias
 Rvcm_cm vcm_ref vcm_cm 10k
 Rinp_cm vcm_ref inp_cm 1k
 Rinn_cm vcm_ref inn_cm 1k
-Xfilter inp_cm inn_cm outp_cm outn_cm vcm_cm vbp_cm cm1o cm1c cm2 cm2 en bon bhold vdd 0 biquad
+Xfilter inp_cm inn_cm outp_cm outn_cm n1p_cm n1n_cm vcm_cm vbp_cm cm1o cm1c cm2 cm2 en bon bhold vdd 0 biquad
 Cadp_cm outp_cm 0 0.25p
 Cadn_cm outn_cm 0 0.25p
 VZcm cm1c cm1o dc 0 ac {vac}
@@ -115,6 +115,9 @@ Vstrobe_rep strobe_rep 0 0
 Xrep cal_in_rep cal_th_rep vcm_rep capp_rep capn_rep vbp_rep chop_rep rst_rep en rep_cmo rep_cmc vdd 0
 + replica
 Lrep capp_rep capn_rep 1e15
+
+* one capacitor array for the filter and the replica, as at the top
+Xcaps n1p_cm n1n_cm outp_cm outn_cm capp_rep capn_rep 0 caps
 Xcmp_rep capp_rep capn_rep strobe_rep decision_rep vdd 0 strongarm
 VZrep rep_cmc rep_cmo dc 0 ac {vac}
 IZrep 0 rep_cmc dc 0 ac {iac}

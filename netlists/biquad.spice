@@ -1,5 +1,5 @@
 * Narif biquad
-.subckt biquad inp inn outp outn vcm vbp cm1o cm1c cm2o cm2c en bon bhold vdd vss
+.subckt biquad inp inn outp outn n1p n1n vcm vbp cm1o cm1c cm2o cm2c en bon bhold vdd vss
 
 * node 1: input, damping and feedback transconductors
 * Gq and Gfb take their inputs crossed, so they subtract.
@@ -10,21 +10,8 @@ Xgfb outn outp n1p n1n vcm cm1o cm1c vbp nb_fb nb_fb pb_fb pb_fb en vdd vss ota
 * node 2: output integrator
 Xg2 n1p n1n outp outn vcm cm2o cm2c vbp nb_2 nb_2 pb_2 pb_2 en vdd vss ota
 
-* node 1 capacitors, C1 = 9.85 pF per side
+* C1 and C2 sit in the capacitor array (caps) with Crep, one level up.
 * C1/C2 sits 3% below one half, which brings Q back to 0.707 against the otas' excess phase.
-* The floating capacitor is split in two halves with plates swapped, so each side sees the same
-* plate parasitic.
-XC1a n1p n1n cap_cmim w=32.4u l=32.4u
-XC1b n1n n1p cap_cmim w=32.4u l=32.4u
-* three common-mode loops close on node 1, so it gets three times node 2's grounded capacitor
-XC1p n1p vss cap_cmim w=44.65u l=44.65u
-XC1n n1n vss cap_cmim w=44.65u l=44.65u
-
-* node 2 capacitors, C2 = 20.3 pF per side with the ADC driver's 0.25 pF
-XC2a outp outn cap_cmim w=55.9u l=55.9u
-XC2b outn outp cap_cmim w=55.9u l=55.9u
-XC2p outp vss cap_cmim w=25.75u l=25.75u
-XC2n outn vss cap_cmim w=25.75u l=25.75u
 
 * 25 kHz banks, three times each node's capacitance
 * Their MIM is sized on the simulated fc25/fc at typ, not on 3 C, because the otas' excess phase
@@ -33,7 +20,7 @@ Xbank1 n1p n1n vcm bon bhold vss bank
 Xbank2a outp outn vcm bon bhold vss bank
 Xbank2b outp outn vcm bon bhold vss bank
 
-* wire loads
+* routes from the otas to the capacitor array, not drawn
 XW1p n1p vss cparasitic c=30f
 XW1n n1n vss cparasitic c=30f
 XW2p outp vss cparasitic c=30f

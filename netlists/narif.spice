@@ -3,10 +3,13 @@
 + code0 code1 code2 code3 code4 bias_en cal_en rep_rst chop strobe cmp fsel vdd vss
 
 * filter and replica on one bias line
-Xbq inp inn outp outn vcm vbp cm1 cm1 cm2 cm2 bias_en_g bon bhold vdd vss biquad
+Xbq inp inn outp outn n1p n1n vcm vbp cm1 cm1 cm2 cm2 bias_en_g bon bhold vdd vss biquad
 Xrep cal_in cal_th vcm capp capn vbp chop_g rst_g cal_en_g cmr cmr vdd vss replica
 Xbias vbp bias_en_g code0_g code1_g code2_g code3_g code4_g vdd vss bias
 Xcmp capp capn strobe_g decision vdd vss strongarm
+
+* C1, C2 and Crep in one common-centroid array
+Xcaps n1p n1n outp outn capp capn vss caps
 
 * set the comparator's latch while the replica is off
 * Once the strobe stops, both states of the SR latch are operating points, and under mismatch at

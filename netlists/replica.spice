@@ -6,13 +6,10 @@
 Xsw cal_in cal_th vcm inp_ota inn_ota outp_ota outn_ota capp capn vbp vbp_rep chop rst en vdd vss repsw
 Xota inp_ota inn_ota outp_ota outn_ota vcm cmo cmc vbp_rep nb nb pb pb en vdd vss ota
 
-* Crep, all on the capacitor side of the output chopper
-XCa capp capn cap_cmim w=39u l=39u
-XCb capn capp cap_cmim w=39u l=39u
-XCgp capp vss cap_cmim w=18.2u l=18.2u
-XCgn capn vss cap_cmim w=18.2u l=18.2u
+* Crep sits in the capacitor array (caps) with C1 and C2, one level up, all of it on the
+* capacitor side of the output chopper.
 
-* plate and wire loads
+* routes to the capacitor array and the comparator, not drawn
 XWp capp vss cparasitic c=60f
 XWn capn vss cparasitic c=60f
 XWo1 outp_ota vss cparasitic c=10f

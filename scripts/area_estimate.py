@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ["netlists/narif.spice", "netlists/biquad.spice", "netlists/replica.spice"]
-CELLS = ["cells/ota.spice", "cells/bias.spice", "cells/repsw.spice", "cells/strongarm.spice", "cells/bank.spice"]
+CELLS = ["cells/ota.spice", "cells/bias.spice", "cells/repsw.spice", "cells/strongarm.spice", "cells/bank.spice",
+         "cells/caps.spice"]
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -101,30 +102,29 @@ def drawn_area(gds):
     return box.width() * box.height()
 
 
-def estimate(gds, logic_json, liberty):
+def estimate(layouts, logic_json, liberty):
     subcircuits = read_subcircuits([ROOT / path for path in NETLISTS + CELLS])
     counts = count_instances(subcircuits, "narif")
+    drawn = {Path(path).stem: drawn_area(path) for path in layouts}
+    if "ota" not in drawn:
+        raise AreaError("the drawn transconductor is needed for the layout factor")
 
     # drawn transconductor and its own device area, which give the layout factor
-    ota_drawn = drawn_area(gds)
     ota_devices, ota_mim = own_areas(subcircuits, "ota")
-    factor = ota_drawn / (ota_devices + ota_mim)
-    print(f"ota drawn {ota_drawn:.0f} um2, devices {ota_devices:.0f} um2 and MIM {ota_mim:.0f} um2, "
+    factor = drawn["ota"] / (ota_devices + ota_mim)
+    print(f"ota drawn {drawn['ota']:.0f} um2, devices {ota_devices:.0f} um2 and MIM {ota_mim:.0f} um2, "
           f"factor {factor:.2f}")
 
-    # schematic blocks at the drawn cell's factor
-    rows = [("ota (drawn)", counts["ota"], ota_drawn)]
-    for block in ("bias", "repsw", "strongarm"):
-        devices, mim = own_areas(subcircuits, block)
-        rows.append((f"{block} (estimate)", counts.get(block, 0), factor * (devices + mim)))
-
-    # filter and replica capacitors, placed side by side
-    mim = sum(own_areas(subcircuits, level)[1] for level in ("biquad", "replica"))
-    rows.append(("MIM of biquad and replica", 1, mim))
-
-    # 25 kHz banks, MIM and switches placed beside the node capacitors
-    devices, bank_mim = own_areas(subcircuits, "bank")
-    rows.append(("bank, MIM and switches (estimate)", counts.get("bank", 0), bank_mim + devices))
+    # drawn blocks at their bounding box, the others at the transconductor's factor
+    rows = []
+    for block in ("ota", "caps", "bank", "bias", "strongarm", "repsw"):
+        if block not in counts:
+            raise AreaError(f"{block} is not in the top netlist")
+        if block in drawn:
+            rows.append((f"{block} (drawn)", counts[block], drawn[block]))
+        else:
+            devices, mim = own_areas(subcircuits, block)
+            rows.append((f"{block} (estimate)", counts[block], factor * (devices + mim)))
 
     # logic and its buffers in kit cells
     module = json.loads(Path(logic_json).read_text())["modules"]["narif_cal"]
@@ -140,12 +140,12 @@ def estimate(gds, logic_json, liberty):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
     parser.add_argument("logic_json")
     parser.add_argument("liberty")
+    parser.add_argument("layouts", nargs="+", help="GDS of the drawn cells, each named after its cell")
     args = parser.parse_args()
     try:
-        rows = estimate(args.gds, args.logic_json, args.liberty)
+        rows = estimate(args.layouts, args.logic_json, args.liberty)
     except (AreaError, OSError, KeyError) as error:
         print(f"area_estimate: {error}", file=sys.stderr)
         return 1

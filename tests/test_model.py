@@ -132,6 +132,30 @@ def test_capacitor_deck_drives_one_pair_and_grounds_the_rest(tmp_path):
     assert "R1" not in deck
 
 
+ARRAY = """* extracted array
+.subckt caps n1p n1n outp
++ outn vss
+C1 n1p n1n 1p
+.ends caps
+"""
+
+
+def test_subckt_ports_join_continuations():
+    assert fit.subckt_ports(ARRAY, "caps") == ["n1p", "n1n", "outp", "outn", "vss"]
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        fit.subckt_ports(ARRAY, "bank")
+
+
+def test_array_deck_drives_one_pair_and_grounds_the_other_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ARRAY)
+    setup = sim.Setup("typ", 1.2, tmp_path / "header.spice", netlist, tmp_path)
+    deck = sim.array_deck(setup, {"node2": ("outp", "outn")})
+    assert "Xcaps_node2 0 0 node2_p node2_n 0 caps" in deck
+    with pytest.raises(MeasureError, match="no ports"):
+        sim.array_deck(setup, {"crep": ("capp", "capn")})
+
+
 # bench outputs
 
 

@@ -35,6 +35,7 @@ xbstb stb stb_src vdd 0 sg13g2_buf_1
 * Bias, replica and comparator
 xbias vbp en c0 c1 c2 c3 c4 vdd 0 bias
 xrep cal_in cal_th vcm capp capn vbp chop rst en cmr cmr vdd 0 replica
+xcaps 0 0 0 0 capp capn 0 caps
 xcmp capp capn stb decision vdd 0 strongarm
 xload decision_buf decision vdd 0 sg13g2_buf_1
 .nodeset v(decision)=0

@@ -102,6 +102,25 @@ def subckt_lines(text, name):
     raise MeasureError(f"subckt_lines: no complete subcircuit {name}")
 
 
+def subckt_ports(text, name):
+    """Port names of one subcircuit, its continuation lines joined."""
+    ports, inside = None, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = words[2:], True
+        elif inside and line.startswith("+"):
+            ports += line[1:].split()
+        elif inside:
+            break
+    if ports is None:
+        raise MeasureError(f"subckt_ports: no subcircuit {name}")
+    return [port for port in ports if "=" not in port]
+
+
 def instances(text, name, models):
     """(instance, nodes, model, parameters) of the subcircuit's instances of the given models."""
     found = []

@@ -226,9 +226,10 @@ def thd_record(results, corners, command):
 
 
 def replica_capacitance(setup):
-    """Crep per side from the replica's own capacitors, on the capacitor side of the chopper."""
+    """Crep per side from the array and the replica's own route loads, on the capacitor side of the chopper."""
     netlist = sim.ROOT / "netlists" / "replica.spice"
-    return sim.node_capacitance(setup, netlist, "replica", {"crep": ("capp", "capn")})["crep"]
+    pairs = {"crep": ("capp", "capn")}
+    return sim.node_capacitance(setup, netlist, "replica", pairs)["crep"] + sim.array_capacitance(setup, pairs)["crep"]
 
 
 def calibration_settings():

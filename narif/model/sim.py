@@ -31,6 +31,7 @@ VCM = 0.4
 
 OTA_PORTS = {"inputs": slice(0, 2), "outputs": slice(2, 4)}
 CAPACITORS = {"cap_cmim", "cparasitic"}
+ARRAY = "caps"
 BANK_STATES = {"on": ("high", "0"), "off": ("0", "high")}
 
 ERROR_LINE = re.compile(
@@ -220,6 +221,35 @@ def node_capacitance(setup, netlist, subckt, pairs):
     }
 
 
+def array_deck(setup, pairs):
+    """A deck of the capacitor array as simulated, one copy for each differential node pair."""
+    ports = fit.subckt_ports(Path(setup.netlist).read_text(), ARRAY)
+    lines = [f"Narif {ARRAY} array for the model", f".include {setup.header}", f".include {setup.netlist}", ""]
+    for tag, (positive, negative) in pairs.items():
+        if positive not in ports or negative not in ports:
+            raise MeasureError(f"{ARRAY}: no ports {positive} and {negative}")
+        lines.append(f"* {positive} and {negative} driven, every other port grounded")
+        names = {positive: f"{tag}_p", negative: f"{tag}_n"}
+        lines.append(f"X{ARRAY}_{tag} {' '.join(names.get(port, '0') for port in ports)} {ARRAY}")
+        lines.append(f"V{tag}_p {tag}_p 0 dc {VCM} ac 0.5")
+        lines.append(f"V{tag}_n {tag}_n 0 dc {VCM} ac 0.5 180")
+        lines.append("")
+    admittances = " ".join(f"y_{tag}" for tag in pairs)
+    lines += [".control", "set num_threads=1", "ac dec 10 10k 1meg"]
+    lines += [f"let y_{tag} = -i(v{tag}_p) / 0.5" for tag in pairs]
+    lines += [f"wrdata {ARRAY}_nodes.txt {admittances}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def array_capacitance(setup, pairs):
+    """Capacitance per side of each node pair in the capacitor array, as drawn where it is drawn."""
+    run(setup, f"{ARRAY}_nodes", array_deck(setup, pairs))
+    freq, admittances = post.read_table(setup.folder / f"{ARRAY}_nodes.txt", len(pairs), complex_values=True)
+    return {
+        tag: fit.admittance_at(freq, admittance, CAP_FREQ)[1] for tag, admittance in zip(pairs, admittances)
+    }
+
+
 def bank_deck(setup, netlist, subckt, pairs):
     """A deck of the subcircuit's banks alone, each node pair's banks once switched on and once off."""
     instances = fit.instances(netlist.read_text(), subckt, {"bank"})
@@ -296,7 +326,10 @@ BIQUAD_NODES = {"node1": ("n1p", "n1n"), "node2": ("outp", "outn")}
 
 
 def biquad_capacitors(setup):
-    return node_capacitance(setup, ROOT / "netlists" / "biquad.spice", "biquad", BIQUAD_NODES)
+    """C1 and C2 per side from the array and the biquad's own route loads."""
+    routes = node_capacitance(setup, ROOT / "netlists" / "biquad.spice", "biquad", BIQUAD_NODES)
+    array = array_capacitance(setup, BIQUAD_NODES)
+    return {tag: routes[tag] + array[tag] for tag in BIQUAD_NODES}
 
 
 def biquad_banks(setup):
