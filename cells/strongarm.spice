@@ -60,15 +60,4 @@ xqb_pa qb rb vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xqb_pb qb out vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xqb_pm qb_m out vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 
-* Wire loads
-xw_inp inp vss cparasitic c=3f
-xw_inn inn vss cparasitic c=3f
-xw_tail tail vss cparasitic c=2f
-xw_pp pp vss cparasitic c=1f
-xw_pn pn vss cparasitic c=1f
-xw_xp xp vss cparasitic c=1f
-xw_xn xn vss cparasitic c=1f
-xw_clkb clkb vss cparasitic c=2f
-xw_out out vss cparasitic c=2f
-
 .ends strongarm
