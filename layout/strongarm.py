@@ -37,21 +37,21 @@ ROW_MARGIN = 0.5
 # Floorplan, bottom to top, about a vertical axis at x = 0. A row is NMOS ("n") or PMOS ("p") and
 # may be mirrored so that its drains and gates face the row below. An entry places a device with
 # the left edge of its active area at x, and its mirror partner, if named, reflected about the axis.
-# An entry with no x is centred on the axis. "NAME:2+d" is half of the fingers of NAME with a dummy
-# finger at each end.
+# An entry with no x is centred on the axis. "NAME:2" is one half of a single-finger device, drawn
+# at half width, and "NAME:2+d" is half of the fingers of NAME with a dummy finger at each end.
 ROWS = [
     ("n", False, [
         ("xqb_nb", "xq_nb", -7.92),
         ("xqb_na", "xq_na", -6.24),
         ("xrb_n", "xsb_n", -3.60),
-        ("xclkb_n", None, None),
+        ("xclkb_n:2", "xclkb_n:2", -1.70),
     ]),
     ("p", True, [
         ("xqb_pm", "xq_pm", -9.60),
         ("xqb_pb", "xq_pb", -7.32),
         ("xqb_pa", "xq_pa", -5.70),
         ("xrb_p", "xsb_p", -3.60),
-        ("xclkb_p", None, None),
+        ("xclkb_p:2", "xclkb_p:2", -1.70),
     ]),
     ("n", False, [
         ("xrst_tail", None, -15.00),
@@ -70,23 +70,38 @@ ROWS = [
     ]),
 ]
 
-# Metal4 spines of the nets that reach more than one channel, mirrored pairs at opposite x
+# Metal4 spines of the nets that reach more than one channel, by x or by x and a range of channels
+# The strobe's clkb climbs the axis only to the bottom of the latch channel, below its twisted pair,
+# and reaches the tail switch by two spines 4 um beside the axis. A Metal4 line 0.4 um from the end
+# of a crossing gave one side of the pair 0.12 fF more of clkb.
 SPINES = {
-    "vss": [-17.16], "vdd": [-25.0, 25.0], "clkb": [0.34], "tail": [-13.19, 13.19],
+    "vss": [-17.16], "vdd": [-25.0, 25.0], "clkb": [(0.0, 1, 3), (-4.0, 3, 4), (4.0, 3, 4)],
+    "tail": [-13.19, 13.19],
     "xn": [-2.08], "xp": [2.08], "pp": [-6.76], "pn": [6.76],
     "qb_m": [-8.71], "q_m": [8.71],
 }
 
-# Tracks of the channels at the latch and at the input pair, bottom to top, with None for a free
-# track. The two sides of every pair sit at equal distances from the middle, next to equal
-# neighbours, and clkb is kept off them.
-TRACKS = {
-    3: ["clkb", None, "xn", "pp", "tail", "pn", "xp"],
-    4: ["clkb", None, "pp", "inp", "tail", "inn", "pn", None, "vdd"],
-}
+# Tracks of each channel, bottom to top. A split track carries one net of a pair on the left of the
+# axis and the other on the right. A twisted pair takes two tracks and swaps them at the axis, so
+# that each net lies low on one side and high on the other and the two are mirror images. None
+# leaves a track free. Free tracks keep each twisted pair from its neighbours, because beside the
+# tail a crossing gave one side 0.09 fF more of it, worth 0.2 mV of offset. In the input channel pn
+# crosses on Metal2 and pp on Metal4, the order that left the smaller offset.
+TRACKS = [
+    ["vss", ("split", "qb_m", "q_m")],
+    ["clk", "clkb", None, ("split", "xn", "xp"), ("split", "rb", "sb"), ("split", "qb_m", "q_m"), "qb", "out"],
+    ["vdd", None, "clkb", "vss"],
+    ["clkb", None, ("split", "pp", "pn"), ("twist", "xn", "xp"), None, "tail"],
+    ["clkb", None, "vdd", None, ("twist", "pn", "pp"), None, ("twist", "inp", "inn"), None, "tail"],
+    ["vdd", "tail"],
+]
 
-# nets drawn as mirror images, whose tracks span the same width on both sides
-PAIRS = [("pp", "pn"), ("inp", "inn"), ("xn", "xp"), ("rb", "sb"), ("qb", "out"), ("qb_m", "q_m")]
+# mirror images across the axis
+MIRROR = {"inp": "inn", "pp": "pn", "xn": "xp", "rb": "sb", "qb": "out", "qb_m": "q_m"}
+MIRROR.update({right: left for left, right in MIRROR.items()})
+
+# half the width of the crossing of a twisted pair
+TWIST = 0.5
 
 # The switch between pp and pn takes its gate from below, so both of its channel terminals face up.
 GATE_BELOW = {"xeq_pp"}
@@ -179,6 +194,8 @@ def expand(item, devices):
     drain, gate, source = device["pins"][:3]
     if part == "":
         return device["model"], device["w"], device["l"], device["ng"], drain, gate, source, False
+    if part == "2" and device["ng"] == 1:
+        return device["model"], device["w"] / 2, device["l"], 1, drain, gate, source, False
     if part == "2+d" and device["ng"] % 2 == 0:
         fingers = device["ng"] // 2
         finger = device["w"] / device["ng"]
@@ -325,7 +342,7 @@ def build_row(drawing, number, kind, entries, devices):
         device = draw_mos(drawing, f"{item.replace(':', '_')}_{number}", model, width, length, fingers, drain, gate,
                           source, dummy, item in GATE_BELOW)
         if x is None:
-            x = -round(device.width / 2, 2)
+            x = -round(device.width * 100) / 200
         extents.append(place(drawing, row, device, x, False))
         if partner:
             model, width, length, fingers, drain, gate, source, dummy = expand(partner, devices)
@@ -344,8 +361,8 @@ def build_row(drawing, number, kind, entries, devices):
             raise SystemExit(f"row {number}: devices {left - right:.2f} um apart at x = {right:.2f}")
 
     # cover the PMOS devices with one pSD, so that no gap or notch is left between them
-    row.left = extents[0][0] - TAP_LANE
-    row.right = extents[-1][1] + TAP_LANE
+    row.right = max(-extents[0][0], extents[-1][1]) + TAP_LANE
+    row.left = -row.right
     implant = drawing.shapes_of(row.cell, "psd")
     if implant:
         drawing.box(row.cell, "psd", min(box[0] for box in implant), min(box[1] for box in implant),
@@ -359,18 +376,117 @@ def build_row(drawing, number, kind, entries, devices):
     return row
 
 
-def clashes(lines, label):
-    """Count pairs of vertical lines of different nets that come closer than the metal space."""
-    count = 0
-    lines.sort()
-    for i, (x, low, high, net) in enumerate(lines):
-        for other_x, other_low, other_high, other_net in lines[i + 1:]:
-            if other_x - x >= STUB + METAL_SPACE:
-                break
-            if net != other_net and low < other_high + METAL_SPACE and other_low < high + METAL_SPACE:
-                count += 1
-                print(f"{label} clash: {net} at x = {x:.2f} and {other_net} at x = {other_x:.2f}")
-    return count
+class Router:
+    """Tracks, stubs and spines in the top cell, with the net of every wire kept for a spacing check."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.wires = []
+        self.tracks = []
+        self.drops = []
+
+    def wire(self, layer, net, x1, y1, x2, y2):
+        self.drawing.box(self.drawing.top, layer, x1, y1, x2, y2)
+        self.wires.append((layer, net, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, layer, x, y):
+        self.drawing.square(self.drawing.top, layer, x, y, VIA)
+
+    def stack(self, channel, y):
+        """Give each track of a channel its height from y up, and return the top of the channel."""
+        tracks = {}
+        slot = 0
+        for entry in TRACKS[channel]:
+            low = y + 0.6 + slot * TRACK_PITCH
+            if entry is None:
+                slot += 1
+            elif isinstance(entry, str):
+                tracks[entry] = ("plain", low, low)
+                slot += 1
+            elif entry[0] == "split":
+                tracks[entry[1]] = ("split", low, low)
+                tracks[entry[2]] = ("split", low, low)
+                slot += 1
+            else:
+                high = low + TRACK_PITCH
+                tracks[entry[1]] = ("twist", low, high)
+                tracks[entry[2]] = ("twist", high, low)
+                slot += 2
+        self.tracks.append(tracks)
+        self.drops.append({})
+        return y + 0.6 + slot * TRACK_PITCH + 0.6
+
+    def height(self, channel, net, x):
+        _, left, right = self.tracks[channel][net]
+        return left if x < 0 else right
+
+    def drop(self, channel, net, x):
+        self.drops[channel].setdefault(net, []).append(x)
+
+    def reach(self, channel, net):
+        xs = [abs(x) for name in (net, MIRROR.get(net, net)) for x in self.drops[channel].get(name, [])]
+        return max(xs) + 0.15, min(xs) - 0.15
+
+    def draw_tracks(self):
+        for channel, entries in enumerate(TRACKS):
+            for entry in entries:
+                if entry is None:
+                    continue
+                if isinstance(entry, str):
+                    far, _ = self.reach(channel, entry)
+                    far = max(far, 0.5)
+                    y = self.height(channel, entry, 0)
+                    self.wire("metal3", entry, -far, y - TRACK / 2, far, y + TRACK / 2)
+                elif entry[0] == "split":
+                    self.draw_split(channel, *entry[1:])
+                else:
+                    self.draw_twist(channel, *entry[1:])
+
+    def draw_split(self, channel, left, right):
+        if any(x >= 0 for x in self.drops[channel].get(left, [])) or any(x <= 0 for x in self.drops[channel].get(right, [])):
+            raise SystemExit(f"channel {channel}: {left} and {right} cross the axis")
+        far, near = self.reach(channel, left)
+        if near < METAL_SPACE / 2 - 0.001:
+            raise SystemExit(f"channel {channel}: {left} and {right} meet at the axis")
+        y = self.height(channel, left, -1)
+        self.wire("metal3", left, -far, y - TRACK / 2, -near, y + TRACK / 2)
+        self.wire("metal3", right, near, y - TRACK / 2, far, y + TRACK / 2)
+
+    def draw_twist(self, channel, first, second):
+        far, _ = self.reach(channel, first)
+        low = self.height(channel, first, -1)
+        high = self.height(channel, first, 1)
+        half = TRACK / 2
+
+        # leave Metal3 at equal distances from the axis on both tracks
+        self.wire("metal3", first, -far, low - half, -TWIST + 0.15, low + half)
+        self.wire("metal3", first, TWIST - 0.15, high - half, far, high + half)
+        self.wire("metal3", second, -far, high - half, -TWIST + 0.15, high + half)
+        self.wire("metal3", second, TWIST - 0.15, low - half, far, low + half)
+
+        # cross with the first net on Metal2 and the second on Metal4, in the same shape
+        for net, layer, via, start, end in ((first, "metal2", "via2", low, high), (second, "metal4", "via3", high, low)):
+            self.via(via, -TWIST, start)
+            self.via(via, TWIST, end)
+            self.wire(layer, net, -TWIST - 0.15, start - half, half, start + half)
+            self.wire(layer, net, -half, min(start, end) - half, half, max(start, end) + half)
+            self.wire(layer, net, -half, end - half, TWIST + 0.15, end + half)
+
+    def check(self):
+        """Stop on wires of different nets on one layer that come closer than the metal space."""
+        count = 0
+        for layer in ("metal2", "metal3", "metal4"):
+            wires = sorted(wire for wire in self.wires if wire[0] == layer)
+            for i, (_, net, x1, y1, x2, y2) in enumerate(wires):
+                for _, other, u1, v1, u2, v2 in wires[i + 1:]:
+                    if other == net:
+                        continue
+                    space = METAL_SPACE - 0.001
+                    if u1 < x2 + space and x1 < u2 + space and v1 < y2 + space and y1 < v2 + space:
+                        count += 1
+                        print(f"{layer} clash: {net} at ({x1:.2f}, {y1:.2f}) and {other} at ({u1:.2f}, {v1:.2f})")
+        if count:
+            raise SystemExit(f"{count} clashes")
 
 
 def main():
@@ -396,35 +512,30 @@ def main():
     if missing:
         raise SystemExit(f"devices not placed: {sorted(missing)}")
 
-    # collect the nets of each channel
-    channels = [dict() for _ in range(len(rows) + 1)]
+    # check the channels against the nets that reach them
+    reaching = [set() for _ in range(len(rows) + 1)]
     for number, row in enumerate(rows):
-        for net, _, _ in row.down:
-            channels[number].setdefault(net, set()).add("from_above")
-        for net, _, _ in row.up:
-            channels[number + 1].setdefault(net, set()).add("from_below")
-    spread = {net for channel in channels for net in channel if sum(net in c for c in channels) > 1}
-    if spread - set(SPINES):
-        raise SystemExit(f"spines wanted for {sorted(spread)}, given for {sorted(SPINES)}")
-
-    # order tracks so that stubs from below end low and stubs from above end high
-    def rank(item):
-        net, sides = item
-        return ("from_above" in sides) + ("from_below" not in sides), net
+        reaching[number].update(net for net, _, _ in row.down)
+        reaching[number + 1].update(net for net, _, _ in row.up)
+    for number, nets in enumerate(reaching):
+        listed = set()
+        for entry in TRACKS[number]:
+            if isinstance(entry, str):
+                listed.add(entry)
+            elif entry:
+                listed.update(entry[1:])
+        if nets - listed:
+            raise SystemExit(f"channel {number} has no track for {sorted(nets - listed)}")
+    for net in {net for nets in reaching for net in nets}:
+        if sum(net in nets for nets in reaching) > 1 and net not in SPINES:
+            raise SystemExit(f"{net} reaches more than one channel and has no spine")
 
     # stack channels and rows
+    router = Router(drawing)
     y = 0.0
-    track_y = []
     row_y = []
-    for number, channel in enumerate(channels):
-        order = [net for net, _ in sorted(channel.items(), key=rank)]
-        if number in TRACKS:
-            if set(TRACKS[number]) - {None} != set(order):
-                raise SystemExit(f"channel {number} holds {sorted(order)}")
-            order = TRACKS[number]
-        tracks = {net: y + 0.6 + i * TRACK_PITCH for i, net in enumerate(order) if net}
-        track_y.append(tracks)
-        y = y + 0.6 + len(order) * TRACK_PITCH + 0.6
+    for number in range(len(TRACKS)):
+        y = router.stack(number, y)
         if number < len(rows):
             row_y.append(y - rows[number].bottom)
             y = row_y[-1] + rows[number].top
@@ -437,74 +548,48 @@ def main():
     # run stubs from the bars to the tracks
     # A mirrored row faces the drains and gates of the row below it, so its own stubs into that
     # channel run on Metal4, and never meet the Metal2 ones from below.
-    drops = [dict() for _ in channels]
-    metal2 = []
-    metal4 = []
     for number, (row, base) in enumerate(zip(rows, row_y)):
         for direction, stubs, channel in (("down", row.down, number), ("up", row.up, number + 1)):
             upper = direction == "down" and row.mirrored
             for net, x, y in stubs:
                 y += base
-                target = track_y[channel][net]
+                target = router.height(channel, net, x)
                 end = target - 0.15 if direction == "down" else target + 0.15
                 start = y + 0.15 if direction == "down" else y - 0.15
                 drawing.box(drawing.top, "metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-                drawing.square(drawing.top, "via1", x, y, VIA)
+                router.via("via1", x, y)
                 if upper:
-                    for layer in ("metal2", "metal3"):
-                        drawing.box(drawing.top, layer, x - STUB / 2, y - 0.3, x + STUB / 2, y + 0.3)
-                    drawing.square(drawing.top, "via2", x, y, VIA)
-                    drawing.square(drawing.top, "via3", x, y, VIA)
-                    drawing.square(drawing.top, "via3", x, target, VIA)
-                    drawing.box(drawing.top, "metal4", x - STUB / 2, start, x + STUB / 2, end)
-                    metal2.append((x, y - 0.3, y + 0.3, net))
-                    metal4.append((x, min(start, end), max(start, end), net))
+                    router.wire("metal2", net, x - STUB / 2, y - 0.3, x + STUB / 2, y + 0.3)
+                    router.wire("metal3", net, x - STUB / 2, y - 0.3, x + STUB / 2, y + 0.3)
+                    router.via("via2", x, y)
+                    router.via("via3", x, y)
+                    router.via("via3", x, target)
+                    router.wire("metal4", net, x - STUB / 2, start, x + STUB / 2, end)
                 else:
-                    drawing.square(drawing.top, "via2", x, target, VIA)
-                    drawing.box(drawing.top, "metal2", x - STUB / 2, start, x + STUB / 2, end)
-                    metal2.append((x, min(start, end), max(start, end), net))
-                drops[channel].setdefault(net, []).append(x)
+                    router.via("via2", x, target)
+                    router.wire("metal2", net, x - STUB / 2, start, x + STUB / 2, end)
+                router.drop(channel, net, x)
 
     # draw spines
     for net, places in SPINES.items():
-        ys = [tracks[net] for tracks in track_y if net in tracks]
-        for x in places:
-            drawing.box(drawing.top, "metal4", x - SPINE / 2, min(ys) - 0.15, x + SPINE / 2, max(ys) + 0.15)
-            metal4.append((x, min(ys) - 0.15, max(ys) + 0.15, net))
-            for channel, tracks in enumerate(track_y):
-                if net in tracks:
-                    drawing.square(drawing.top, "via3", x, tracks[net], VIA)
-                    drops[channel].setdefault(net, []).append(x)
+        for place in places:
+            x, first, last = place if isinstance(place, tuple) else (place, 0, len(TRACKS) - 1)
+            reached = [channel for channel, tracks in enumerate(router.tracks) if net in tracks and first <= channel <= last]
+            ys = [router.height(channel, net, x) for channel in reached]
+            router.wire("metal4", net, x - SPINE / 2, min(ys) - 0.15, x + SPINE / 2, max(ys) + 0.15)
+            for channel in reached:
+                router.via("via3", x, router.height(channel, net, x))
+                router.drop(channel, net, x)
 
-    # give both sides of a pair the same reach
-    for channel in drops:
-        for first, second in PAIRS:
-            if first in channel and second in channel:
-                reach = max(abs(x) for x in channel[first] + channel[second])
-                channel[first] = channel[first] + [-reach, reach]
-                channel[second] = channel[second] + [-reach, reach]
-
-    # draw tracks
-    for channel, tracks in enumerate(track_y):
-        for net, y in tracks.items():
-            xs = drops[channel][net]
-            left, right = min(xs) - 0.15, max(xs) + 0.15
-            if right - left < 1.0:
-                middle = (left + right) / 2
-                left, right = middle - 0.5, middle + 0.5
-            drawing.box(drawing.top, "metal3", left, y - TRACK / 2, right, y + TRACK / 2)
-
-    # check vertical lines of different nets
-    count = clashes(metal2, "Metal2") + clashes(metal4, "Metal4")
-    if count:
-        raise SystemExit(f"{count} clashes")
+    router.draw_tracks()
+    router.check()
 
     # label ports on Metal3, in the lowest channel of each
     text_layer = drawing.index["metal3_pin"]
     for port in ports:
-        channel = next(i for i, tracks in enumerate(track_y) if port in tracks)
-        y = track_y[channel][port]
-        x = min(drops[channel][port])
+        channel = next(i for i, tracks in enumerate(router.tracks) if port in tracks)
+        x = min(router.drops[channel][port])
+        y = router.height(channel, port, x)
         drawing.box(drawing.top, "metal3_pin", x - 0.15, y - TRACK / 2, x + 0.15, y + TRACK / 2)
         drawing.top.shapes(text_layer).insert(db.Text(port, db.Trans(db.Point(um(x), um(y)))))
 
