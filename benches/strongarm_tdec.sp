@@ -8,7 +8,7 @@ Narif comparator decision time at 1 mV
 vdd vdd 0 {vdd}
 
 * Plates of 10 pF per side through 10 kOhm
-* The first strobe decides the other way, then the plates step to vin +- dv/2 and settle for 10 time
+* The first strobe decides the other way, then the plates step to vin +- dv/2 and settle for 12 time
 * constants before the second strobe.
 vp sp 0 pwl(0 {vin + dprev / 2} 1u {vin + dprev / 2} 1.001u {vin + dv / 2})
 vn sn 0 pwl(0 {vin - dprev / 2} 1u {vin - dprev / 2} 1.001u {vin - dv / 2})

@@ -224,6 +224,7 @@ def draw_mos(drawing, name, model, width, length, fingers, drain, gate, source, 
         column_nets = [source] + [source if i % 2 == 0 else drain for i in range(fingers - 1)] + [source]
         gate_nets[0] = gate_nets[-1] = source
 
+    # finish a switch whose gate faces the other way
     if gate_below:
         return draw_switch(drawing, device, columns, poly, height, drain, gate, source)
 
@@ -310,10 +311,12 @@ def place(drawing, row, device, x, mirrored):
     if mirrored:
         trans = db.Trans(db.Trans.M90, db.Vector(um(-x), 0))
         row.cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
-        row.stubs += [(direction, net, -x - local, y) for direction, net, local, y in device.stubs]
+        for direction, net, local, y in device.stubs:
+            row.stub(direction, net, -x - local, y)
         return -x - device.width, -x
     row.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Vector(um(x), 0))))
-    row.stubs += [(direction, net, x + local, y) for direction, net, local, y in device.stubs]
+    for direction, net, local, y in device.stubs:
+        row.stub(direction, net, x + local, y)
     return x, x + device.width
 
 
@@ -334,7 +337,6 @@ def draw_tap(drawing, row, left, right, net, kind):
 
 def build_row(drawing, number, kind, entries, devices):
     row = Row(drawing, f"row{number}")
-    row.stubs = []
     extents = []
     heights = []
     for item, partner, x in entries:
@@ -351,8 +353,6 @@ def build_row(drawing, number, kind, entries, devices):
             extents.append(place(drawing, row, mirror, x, True))
         heights.append(device.height)
         row.top = max(row.top, device.top)
-    for direction, net, x, y in row.stubs:
-        row.stub(direction, net, x, y)
 
     # check that no two devices overlap
     extents.sort()
@@ -360,13 +360,17 @@ def build_row(drawing, number, kind, entries, devices):
         if left - right < 0.6:
             raise SystemExit(f"row {number}: devices {left - right:.2f} um apart at x = {right:.2f}")
 
-    # cover the PMOS devices with one pSD, so that no gap or notch is left between them
+    # span the row equally on both sides, with a tap lane beyond its outer devices
     row.right = max(-extents[0][0], extents[-1][1]) + TAP_LANE
     row.left = -row.right
+
+    # cover the PMOS devices with one pSD, so that no gap or notch is left between them
     implant = drawing.shapes_of(row.cell, "psd")
     if implant:
         drawing.box(row.cell, "psd", min(box[0] for box in implant), min(box[1] for box in implant),
                     max(box[2] for box in implant), max(box[3] for box in implant))
+
+    # tie the substrate or the well
     if kind == "n":
         draw_tap(drawing, row, row.left, row.right, "vss", "n")
     else:
