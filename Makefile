@@ -134,9 +134,18 @@ drift: all
 	  "fast_hot, calibrated at 70 C" $(DRIFT)/fast_hot/spec/drift/fast_hot
 
 # measurement tests, then every configuration, then what stays open
+# the configurations run side by side, each with its own log, and print in turn
 test: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config started"; \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

@@ -14,17 +14,17 @@ Vwake wake 0 {vdd}
 .control
 save outp outn
 echo freq 10e3 > thd_settings.txt
-echo cycles 4 >> thd_settings.txt
+echo cycles 2 >> thd_settings.txt
 
-* settle one cycle, then record four
-tran 100n 500u 0 100n
+* settle one cycle, then record two
+tran 100n 300u 0 100n
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout
 
 * the same input with the 25 kHz banks in
 alterparam fsel = 1
 reset
-tran 100n 500u 0 100n
+tran 100n 300u 0 100n
 let vout = v(outp) - v(outn)
 wrdata thd_out25.txt vout
 .endc

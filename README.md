@@ -226,7 +226,7 @@ targets.
 |---|---|---|
 | `cal` | calibrates in transient with the logic in d_cosim, then `.ac` with the held code at both levels of `fsel` | `fc_khz`, `code`, `f0_khz` and `q` (a second-order low-pass fitted to the response), `fc25_khz` |
 | `ota_gain` | one ota with CMFB, open loop at DC through 1e15 H, loaded by node 2 and the next ota, at codes 0, 11 (where typ lands), 31 and its `code` parameter | `gain_db`, `gm_us`, and the saturation margins of the cascodes and sinks at `code` (`casn_margin_mv`, `casp_margin_mv`, `sink_margin_mv`) |
-| `thd` | 100 mVpp differential at 10 kHz, FFT of four periods of the output, then the same with `fsel` high | `thd_db`, `thd25_db` |
+| `thd` | 100 mVpp differential at 10 kHz, FFT of two periods of the output after one to settle, then the same with `fsel` high | `thd_db`, `thd25_db` |
 | `wake` | calibrates, sleeps 10 us and wakes with 50 mV differential at the input; then starts asleep from the DC operating point with the held code and wakes, at each level of `fsel` | `settle_us` and each run's at 100 kHz, `settle25_us`, `sleep_entry_ns` (the output integrator's `asleep` line at its rail after bias_en falls) |
 | `noise` | `.noise` from 100 Hz to 100 kHz, input-referred, then from 100 Hz to 25 kHz with `fsel` high | `in_uvrms`, `in25_uvrms` |
 | `supply` | awake average; asleep with the clock running and the logic in kit cells, flops set by `.ic`, and the current drawn from the vcm reference asleep at both levels of `fsel` | `active_ua`, `pd_ua`, `pd_vcm_ua`, `pd25_vcm_ua` |
