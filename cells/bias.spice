@@ -53,7 +53,9 @@ xsw4 dac c4 leg4 vss sg13_lv_nmos w=0.5u l=0.13u
 xswen vbp kick dac vss sg13_lv_nmos w=1u l=0.13u
 
 * output diode
-xdiode vbp vbp vdd vdd sg13_lv_pmos w=6u l=10u
+* Two 3 um fingers, the width of the otas' tail halves, because the narrow-width shift of the
+* threshold moved a 3 um tail 1.9% in fc against a 6 um diode.
+xdiode vbp vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=2
 
 * slew boost
 * A 2/5 copy of the diode against Iref/8 turns the boost off at about 0.15 uA in the diode, well

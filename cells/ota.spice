@@ -38,6 +38,7 @@ xrefp_bot vrefp vrefp_gate vdd vdd sg13_lv_pmos w=1u l=10u
 * Input pair with split tails
 * 0.8 of the 6u/10u bias diode by length, 75 um2 for matching. The lower current lets the pair
 * sit in weak inversion, where gm and so x follow the code: the trim then spans 0.72 to 1.23.
+* Each tail is drawn as two 3 um halves, one on each side of the pair, like the diode's fingers.
 xtailp tailp vbp vdd vdd sg13_lv_pmos w=6u l=12.5u
 xtailn tailn vbp vdd vdd sg13_lv_pmos w=6u l=12.5u
 * 44u/2u gives gm = 17.0 uS at gm/Id = 29 on 0.59 uA. Body on the own source.

@@ -57,12 +57,12 @@ ROWS = [
         (None, ["xrdeg"]),
     ]),
     ("p", False, [
-        ("vdd", ["xmb1", "xmb2", "xmb5", "xmbp", "xtopp:2", "xtopn:2", "xcaspp:2", "xcaspn:2", "xtailp:2",
+        ("vdd", ["xmb1", "xmb2", "xmb5", "xmbp", "xcaspp", "xtopp:2", "xtopn:2", "xtailp:2",
                  "xtailn:2"]),
         ("tailp", ["xinp:2+d"]),
         ("tailn", ["xinn:2+d", "|", "xinn:2+d"]),
         ("tailp", ["xinp:2+d"]),
-        ("vdd", ["xtailn:2", "xtailp:2", "xcaspn:2", "xcaspp:2", "xtopn:2", "xtopp:2"]),
+        ("vdd", ["xtailn:2", "xtailp:2", "xtopn:2", "xtopp:2", "xcaspn"]),
     ]),
     ("n", False, [
         (None, ["dummy:xpbinp", "xpbinp:2", "xpbrefp:2", "xpbrefp:2", "xpbinp:2", "dummy:xpbinp",
