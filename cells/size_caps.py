@@ -12,7 +12,7 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "caps.spice
 AREA_F_PER_UM2 = 1.5e-15
 EDGE_F_PER_UM = 40e-18
 
-# capacitors of the level netlists, by name: plus, minus, side in um
+# square MIMs that the array replaces, sized on the simulated response: plus, minus, side in um
 TODAY = {
     "c1a": ("n1p", "n1n", 32.4), "c1b": ("n1n", "n1p", 32.4),
     "c1p": ("n1p", "vss", 44.65), "c1n": ("n1n", "vss", 44.65),
@@ -30,8 +30,9 @@ LOAD_SIDES = (6.14, 6.62, 7.445)
 LOADS = {"c1": (0.0448, 0.0426, 0.0405), "c2": (0.0388, 0.0361, 0.0331), "crep": (0.0429, 0.0401, 0.0361)}
 
 # The array's wiring does not follow the MIM corners, so its C1/C2 moves about 0.05% either way at
-# slow_cold and fast_hot. The corners leave Q more room above than below, so C1/C2 aims 0.095% high.
-RATIO_AIM = 0.00095
+# slow_cold and fast_hot. Q goes as sqrt(C1/C2), and with the drawn transconductor fast_hot sits
+# nearer the top of the Q row than slow_cold sits to its bottom, so C1/C2 aims 0.05% low.
+RATIO_AIM = -0.0005
 RATIO_LIMIT = 0.00075
 
 # Each floating half is the mirror image of the other about the array centre, and so is each grounded
@@ -122,7 +123,7 @@ def write_schematic(path, side, counts):
         "c2a": "node 2 floating halves, plates swapped", "c2p": "node 2 grounded",
         "cra": "replica floating halves, plates swapped", "crgp": "replica grounded",
     }
-    lines = ["* Filter and replica capacitors", "* Written by cells/size_caps.py --write from the sizes of the level netlists.",
+    lines = ["* Filter and replica capacitors", "* Written by cells/size_caps.py --write from the square MIMs that the array replaces.",
              "", ".subckt caps n1p n1n outp outn capp capn vss"]
     for name, (plus, minus, _) in TODAY.items():
         if name in labels:

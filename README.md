@@ -9,8 +9,11 @@ microseconds without losing its code. The pin `fsel` switches a bank of three ti
 capacitance onto both integrating nodes, which moves the corner to 25 kHz with the same code.
 
 Every block is transistors on the kit's devices, and the calibration logic runs in ngspice through
-d_cosim and Icarus. The transconductor is drawn (`layout/ota.py`) and every bench simulates its
-extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
+d_cosim and Icarus. The transconductor, the capacitor array (C1, C2 and Crep in one common-centroid
+array), the 25 kHz bank, the bias generator and the comparator are drawn by their own scripts in
+`layout/`, and every bench simulates their extracted netlists. The replica's switches, the kit's
+buffers and the logic are simulated from their schematics, and the wires between blocks are
+estimated loads, because the top level is not drawn.
 
 ## Block diagram
 
@@ -185,12 +188,12 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make cal    # builds the logic, calibrates at typ and prints the code and fc
-make test   # measurement tests, then signoff run on every configuration, then signoff/pending
+make test   # measurement tests, then signoff run on every configuration side by side, then signoff/pending
 ```
 
 `make` alone builds the Python environment under `build/venv`, the Icarus image of the logic,
-the logic in kit cells for the power-down bench, the transconductor's layout in
-`build/layout/ota.gds` (with `$PYTHON_EXE`, a Python that has the klayout module) and the
+the logic in kit cells for the power-down bench, the layout of every drawn cell in
+`build/layout/` (with `$PYTHON_EXE`, a Python that has the klayout module) and the
 Verilog-A model in `build/model/narif_biquad.osdi`. Records too long for CI run on the model with
 `make thd-sweep` and `make trim-search`, which write `doc/records/`. `make flow` takes the
 calibration logic through the stock flow alone, `make logic` runs its testbenches, `make area`
@@ -207,17 +210,17 @@ targets.
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`, `bank`) and the Python script that sizes it |
-| `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif`, with the scripts that size their capacitors |
-| `layout/` | `ota.py`, which draws the transconductor with the kit's PCells |
+| `cells/` | one SPICE subcircuit per block (`ota`, `bias`, `repsw`, `strongarm`, `bank`, `caps`) and the Python scripts that size them; `caps.spice` is written by `size_caps.py`, the others by hand |
+| `netlists/` | the levels above the cells: `biquad`, `replica` and the top `narif`, which places the capacitor array, with the script that sizes C1 and C2 |
+| `layout/` | one klayout.db script per drawn cell (`ota.py`, `caps.py`, `bank.py`, `bias.py`, `strongarm.py`), each placing the kit's PCells by hand-written coordinates |
 | `model/` | `narif_biquad.va`, the Verilog-A biquad |
 | `rtl/` | `narif_cal.sv`, the search logic |
 | `flow/` | the design configuration, constraints and Tcl hooks that take `narif_cal` through the kit's stock OpenROAD flow |
 | `benches/` | the ngspice decks that signoff runs, their shared fixtures in `include/`, and in `blocks/` the block decks with the crossing corners in a configuration of their own, run by hand with `signoff sim`, and in `records/` the drift deck and its configuration |
 | `narif/` | the measurement code that turns each bench's data into its figures, and the command benches `model`, `logic` and `flow` |
 | `tests/` | pytest cases of the measurement code, the cocotb bench and reset test of the logic (`tests/logic/`), and the planted faults (`tests/faults/`) |
-| `scripts/` | build scripts: the kit's clock-gate model for Icarus, the logic in kit cells, `kit_rules.py` (the substrate-tie distance and the wide-line spacing measured on the drawn transconductor, `make rules`), `layout_png.py` (the picture of the layout in `doc/plots/`) and `results_table.py` (the table above) |
-| `signoff/` | the configurations (`narif.toml` for the filter, `ota.toml` for the drawn transconductor), the locked limits and the pending list |
+| `scripts/` | build scripts: the kit's clock-gate model for Icarus, the logic in kit cells, `kit_rules.py` (the substrate-tie distance and the wide-line spacing measured on every drawn cell, `make rules`), `layout_png.py` (the pictures of the layouts in `doc/plots/`), `area_estimate.py` (`make area`) and `results_table.py` (the table above) |
+| `signoff/` | the configurations (`narif.toml` for the filter, and one for each drawn cell: `ota.toml`, `caps.toml`, `bank.toml`, `bias.toml`, `strongarm.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.rst`), the design review table, the crossings, the records (`records/`: on the model, the drift after calibration and the change of `fsel`), the plots and the notes on design failures |
 
 ## Benches
