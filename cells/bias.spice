@@ -13,7 +13,12 @@ xmp1 pgate pgate vdd vdd sg13_lv_pmos w=12.8u l=2u ng=2
 xmp2 ncas pgate rsrc rsrc sg13_lv_pmos w=51.2u l=2u ng=8
 * Iref = 0.44 uA and Inom = 0.88 uA at typ, 10% above the devices' design current. Typ then lands
 * at code 11, fast_hot at 2 and ff with wcs passives at 29, two codes from either end.
-xres vdd rsrc vss rppd w=0.5u l=228u
+* Drawn as four straight segments. Each is 56.8 um rather than 57 um, so that their six extra
+* heads leave the current of one 228 um line unchanged.
+xres1 vdd rseg1 vss rppd w=0.5u l=56.8u
+xres2 rseg1 rseg2 vss rppd w=0.5u l=56.8u
+xres3 rseg2 rseg3 vss rppd w=0.5u l=56.8u
+xres4 rseg3 rsrc vss rppd w=0.5u l=56.8u
 * the loop doubles their mismatch into Iref, so 100 um2 each for 3% sigma
 xmn1 m1src ngate vss vss sg13_lv_nmos w=6.4u l=16u ng=4
 xmn2 ngate ngate vss vss sg13_lv_nmos w=6.4u l=16u ng=4
@@ -92,14 +97,5 @@ xcks kick vss cap_cmim w=3u l=3u
 * kick pulls pgate down until the loop runs, gently to limit the DAC overshoot
 xkick pgate startq kicksrc vss sg13_lv_nmos w=0.15u l=2u
 xkgate kicksrc en vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xwpg pgate vss cparasitic c=20f
-xwng ngate vss cparasitic c=10f
-xwnc ncas vss cparasitic c=10f
-xwdg dgate vss cparasitic c=30f
-xwdc dcas vss cparasitic c=30f
-xwdac dac vss cparasitic c=20f
-xwvbp vbp vss cparasitic c=50f
 
 .ends bias
