@@ -60,29 +60,17 @@ def dac_rows():
         items = ["dummy:xdd"]
         items += ["dummy:xdd" if letter == "-" else f"{DAC_UNITS[letter]}:u" for letter in line]
         items.append("dummy:xdd")
-        rows.append(("n", False, [(None, items)]))
+        rows.append(("d", False, [(None, items)]))
     return rows
 
 
-# Floorplan, bottom to top. A row is NMOS ("n"), PMOS ("p") or the reference resistor ("r") and
+# Floorplan, bottom to top. A row is NMOS ("n"), PMOS ("p"), DAC units on one gate line ("d") or
+# the reference resistor ("r"), and
 # holds groups that are placed left to right. A PMOS group names the net of its own well.
 # An item is a device of the schematic, "NAME:u" for one finger of it, "NAME:2" for half of its
 # fingers, "NAME:2+d" for half with a dummy finger at each end, or "dummy:NAME" for a shorted
 # dummy of one finger of NAME.
 ROWS = [
-    ("r", False, [
-        (None, ["dummy:xres1", "xres1", "xres2", "xres3", "xres4", "dummy:xres4"]),
-    ]),
-    ("n", False, [
-        (None, ["dummy:xmn1", "xmn1:2", "xmn2:2", "xmn2:2", "xmn1:2", "dummy:xmn1"]),
-    ]),
-    ("p", False, [
-        ("rsrc", ["xmp2:2+d"]),
-        ("vdd", ["dummy:xmp1", "xmp3:2", "xmp1:2", "xmp1:2", "xmp3:2", "dummy:xmp1"]),
-        ("rsrc", ["xmp2:2+d"]),
-        ("vdd", ["xdiode", "xsns", "xbinp", "xclvb", "xclsn", "xinvp", "xmblk", "xclpg", "xclks", "xpre", "xkeep",
-                 "xinkp"]),
-    ]),
     *dac_rows(),
     ("n", False, [
         (None, ["xdc", "xcfix"]),
@@ -91,8 +79,21 @@ ROWS = [
         (None, ["xcb4", "xcb3", "xcb2", "xcb1", "xcb0"]),
     ]),
     ("n", False, [
-        (None, ["xsw0", "xsw1", "xsw2", "xsw3", "xsw4", "xswen", "xbst", "xbinn", "xinvn", "xclng", "xclnc",
-                "xcldg", "xcldc", "xdet", "xinkn", "xkick", "xkgate", "xmc1", "xmc2", "xsnk"]),
+        (None, ["xsw0", "xsw1", "xsw2", "xsw3", "xsw4", "xswen", "xcldg", "xcldc", "xmc1", "xmc2", "xclng", "xclnc",
+                "xinvn", "xdet", "xinkn", "xkick", "xkgate", "xbst", "xbinn", "xsnk"]),
+    ]),
+    ("p", False, [
+        ("rsrc", ["xmp2:2+d"]),
+        ("vdd", ["dummy:xmp1", "xmp3:2", "xmp1:2", "xmp1:2", "xmp3:2", "dummy:xmp1"]),
+        ("rsrc", ["xmp2:2+d"]),
+        ("vdd", ["xmblk", "xclpg", "xinvp", "xpre", "xkeep", "xinkp", "xclks", "xclvb", "xdiode", "xclsn", "xbinp",
+                 "xsns"]),
+    ]),
+    ("n", False, [
+        (None, ["dummy:xmn1", "xmn1:2", "xmn2:2", "xmn2:2", "xmn1:2", "dummy:xmn1"]),
+    ]),
+    ("r", False, [
+        (None, ["dummy:xres1", "xres1", "xres2", "xres3", "xres4", "dummy:xres4"]),
     ]),
 ]
 
@@ -176,6 +177,7 @@ class Row:
         self.down = []
         self.up = []
         self.implant = []
+        self.gates = []
         self.top = 0.0
         self.bottom = TAP_STRIP[0]
         self.right = 0.0
@@ -208,8 +210,10 @@ def expand(item, devices, well_net):
     raise SystemExit(f"{item}: no such split of {name} (ng={device['ng']})")
 
 
-def draw_mos(drawing, row, x0, model, width, length, fingers, drain, gate, source, dummy_fingers):
-    """Place one MOS PCell at x0 and wire its columns and gates to bars, returning its right edge."""
+def draw_mos(drawing, row, x0, model, width, length, fingers, drain, gate, source, dummy_fingers, shared_gate=False):
+    """Place one MOS PCell at x0 and wire its columns and gates to bars, returning its right edge.
+    With shared_gate the gate bar is left for the row's gate line, and a diode's drain bar is
+    joined to its gate bar in place."""
     kind = "nmos" if "nmos" in model else "pmos"
     pcell = drawing.pcell(kind, {"w": size(width), "l": size(length), "ng": str(fingers)})
     row.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Point(um(x0), 0))))
@@ -246,7 +250,8 @@ def draw_mos(drawing, row, x0, model, width, length, fingers, drain, gate, sourc
         for x in high:
             drawing.box(row.cell, "metal1", x - 0.08, height / 2, x + 0.08, drain_bar[0])
         drawing.box(row.cell, "metal1", high[0] - 0.15, drain_bar[0], high[-1] + 0.15, drain_bar[1])
-        row.stub("up", drain, high[-1], sum(drain_bar) / 2)
+        if not (shared_gate and drain == gate):
+            row.stub("up", drain, high[-1], sum(drain_bar) / 2)
 
     # tie dummy gates to the source bar
     for (left, right), net in zip(poly, gate_nets):
@@ -262,7 +267,11 @@ def draw_mos(drawing, row, x0, model, width, length, fingers, drain, gate, sourc
     if active:
         bar = (height + GATE_POLY, height + GATE_POLY + 0.36)
         for left, right in active:
-            drawing.box(row.cell, "poly", left, height / 2, right, bar[0])
+            # A long unit reaches its gate line through a neck, to keep poly off the field.
+            neck = 0.5 if shared_gate else (right - left) / 2
+            centre = (left + right) / 2
+            drawing.box(row.cell, "poly", left, height / 2, right, height + 0.18)
+            drawing.box(row.cell, "poly", centre - neck, height / 2, centre + neck, bar[0])
         left = min(active[0][0], (active[0][0] + active[0][1]) / 2 - 0.15)
         right = max(active[-1][1], (active[-1][0] + active[-1][1]) / 2 + 0.15)
         drawing.box(row.cell, "poly", left, bar[0], right, bar[1])
@@ -271,7 +280,13 @@ def draw_mos(drawing, row, x0, model, width, length, fingers, drain, gate, sourc
             drawing.square(row.cell, "cont", x, sum(bar) / 2, 0.16)
         metal = (bar[0] + 0.03, bar[1] - 0.03)
         drawing.box(row.cell, "metal1", columns[0] - 0.15, metal[0], contacts[-1] + 0.18, metal[1])
-        row.stub("up", gate, columns[0], sum(metal) / 2)
+        if not shared_gate:
+            row.stub("up", gate, columns[0], sum(metal) / 2)
+        else:
+            row.gates.append((left, right, bar, gate, columns[0], sum(metal) / 2))
+            if drain == gate:
+                drawing.box(row.cell, "metal1", contacts[-1], metal[0], high[-1] + 0.15, metal[1])
+                drawing.box(row.cell, "metal1", high[-1] - 0.15, drain_bar[0], high[-1] + 0.15, metal[1])
         row.top = max(row.top, bar[1])
     row.top = max(row.top, drain_bar[1])
     return activ_right
@@ -352,7 +367,7 @@ def build_row(drawing, number, kind, groups, devices, fingers_placed):
         else:
             for item in items:
                 params, fingers = expand(item, devices, well_net)
-                x = draw_mos(drawing, row, x, *params) + DEVICE_GAP
+                x = draw_mos(drawing, row, x, *params, shared_gate=kind == "d") + DEVICE_GAP
                 heights.append(max(params[1] / params[3], 0.3))
                 name = item.split(":")[-1] if item.startswith("dummy:") else item.split(":")[0]
                 fingers_placed[name] = fingers_placed.get(name, 0) + fingers
@@ -363,7 +378,14 @@ def build_row(drawing, number, kind, groups, devices, fingers_placed):
             drawing.box(row.cell, "psd", min(box[0] for box in row.implant), min(box[1] for box in row.implant),
                         max(box[2] for box in row.implant), max(box[3] for box in row.implant))
             row.implant = []
-        if kind == "n":
+        # join the gates of a DAC row on one poly line, with one stub for the row
+        if row.gates:
+            left, _, bar, gate, stub_x, stub_y = row.gates[0]
+            right = row.gates[-1][1]
+            drawing.box(row.cell, "poly", left, bar[0], right, bar[1])
+            row.stub("up", gate, stub_x, stub_y)
+            row.gates = []
+        if kind in ("n", "d"):
             draw_tap(drawing, row, group_left, group_right, "vss", "n")
         elif kind == "p":
             draw_tap(drawing, row, group_left, group_right, well_net, "p")
