@@ -60,39 +60,39 @@ def dac_rows():
         items = ["dummy:xdd"]
         items += ["dummy:xdd" if letter == "-" else f"{DAC_UNITS[letter]}:u" for letter in line]
         items.append("dummy:xdd")
-        rows.append(("d", False, [(None, items)]))
+        rows.append(("d", [(None, items)]))
     return rows
 
 
-# Floorplan, bottom to top. A row is NMOS ("n"), PMOS ("p"), DAC units on one gate line ("d") or
-# the reference resistor ("r"), and
-# holds groups that are placed left to right. A PMOS group names the net of its own well.
+# Floorplan, bottom to top. A row is NMOS ("n"), PMOS ("p"), DAC units on one gate line ("d") or the
+# reference resistor ("r"), and holds groups that are placed left to right. A PMOS group names the
+# net of its own well.
 # An item is a device of the schematic, "NAME:u" for one finger of it, "NAME:2" for half of its
 # fingers, "NAME:2+d" for half with a dummy finger at each end, or "dummy:NAME" for a shorted
 # dummy of one finger of NAME.
 ROWS = [
     *dac_rows(),
-    ("n", False, [
+    ("n", [
         (None, ["xdc", "xcfix"]),
     ]),
-    ("n", False, [
+    ("n", [
         (None, ["xcb4", "xcb3", "xcb2", "xcb1", "xcb0"]),
     ]),
-    ("n", False, [
+    ("n", [
         (None, ["xsw0", "xsw1", "xsw2", "xsw3", "xsw4", "xswen", "xcldg", "xcldc", "xmc1", "xmc2", "xclng", "xclnc",
                 "xinvn", "xdet", "xinkn", "xkick", "xkgate", "xbst", "xbinn", "xsnk"]),
     ]),
-    ("p", False, [
+    ("p", [
         ("rsrc", ["xmp2:2+d"]),
         ("vdd", ["dummy:xmp1", "xmp3:2", "xmp1:2", "xmp1:2", "xmp3:2", "dummy:xmp1"]),
         ("rsrc", ["xmp2:2+d"]),
         ("vdd", ["xmblk", "xclpg", "xinvp", "xpre", "xkeep", "xinkp", "xclks", "xclvb", "xdiode", "xclsn", "xbinp",
                  "xsns"]),
     ]),
-    ("n", False, [
+    ("n", [
         (None, ["dummy:xmn1", "xmn1:2", "xmn2:2", "xmn2:2", "xmn1:2", "dummy:xmn1"]),
     ]),
-    ("r", False, [
+    ("r", [
         (None, ["dummy:xres1", "xres1", "xres2", "xres3", "xres4", "dummy:xres4"]),
     ]),
 ]
@@ -407,12 +407,8 @@ def main():
     # place rows
     rows = []
     fingers_placed = {name: 1 for name in CAPACITORS}
-    for number, (kind, mirrored, groups) in enumerate(ROWS):
+    for number, (kind, groups) in enumerate(ROWS):
         row = build_row(drawing, number, kind, groups, devices, fingers_placed)
-        if mirrored:
-            row.down, row.up = [(net, x, -y) for net, x, y in row.up], [(net, x, -y) for net, x, y in row.down]
-            row.bottom, row.top = -row.top, -row.bottom
-        row.mirrored = mirrored
         rows.append(row)
         print(f"row {number} ({kind}): {len(row.down) + len(row.up)} stubs, {row.right:.1f} um wide")
 
@@ -453,9 +449,6 @@ def main():
         for net, x, _ in row.down + row.up:
             stub_x.setdefault(net, []).append(x)
     lanes = [(x, top_channel, top_channel) for x in cap_drops]
-    for number, row in enumerate(rows):
-        if row.mirrored:
-            lanes += [(x, number, number + 1) for _, x, _ in row.down]
     spine_x = {}
     spread = sorted({net for channel in channels for net in channel if sum(net in c for c in channels) > 1})
     for net in sorted(spread, key=lambda net: -len(stub_x.get(net, []))):
@@ -495,15 +488,13 @@ def main():
 
     # place row cells
     for row, base in zip(rows, row_y):
-        mirror = db.Trans.M0 if row.mirrored else db.Trans.R0
-        drawing.top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(mirror, db.Vector(0, um(base)))))
+        drawing.top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(db.Vector(0, um(base)))))
 
     # run stubs from the bars to the tracks
     drops = [dict() for _ in channels]
     vertical = [[] for _ in channels]
     for number, (row, base) in enumerate(zip(rows, row_y)):
         for direction, stubs, channel in (("down", row.down, number), ("up", row.up, number + 1)):
-            upper = direction == "down" and row.mirrored
             for net, x, y in stubs:
                 y += base
                 target = track_y[channel][net]
@@ -511,17 +502,9 @@ def main():
                 start = y + 0.15 if direction == "down" else y - 0.15
                 drawing.box(drawing.top, "metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
                 drawing.square(drawing.top, "via1", x, y, VIA)
-                if upper:
-                    for layer in ("metal2", "metal3"):
-                        drawing.box(drawing.top, layer, x - STUB / 2, y - 0.3, x + STUB / 2, y + 0.3)
-                    drawing.square(drawing.top, "via2", x, y, VIA)
-                    drawing.square(drawing.top, "via3", x, y, VIA)
-                    drawing.square(drawing.top, "via3", x, target, VIA)
-                    drawing.box(drawing.top, "metal4", x - STUB / 2, start, x + STUB / 2, end)
-                else:
-                    drawing.square(drawing.top, "via2", x, target, VIA)
-                    drawing.box(drawing.top, "metal2", x - STUB / 2, start, x + STUB / 2, end)
-                    vertical[channel].append((x, min(start, end), max(start, end), net))
+                drawing.square(drawing.top, "via2", x, target, VIA)
+                drawing.box(drawing.top, "metal2", x - STUB / 2, start, x + STUB / 2, end)
+                vertical[channel].append((x, min(start, end), max(start, end), net))
                 drops[channel].setdefault(net, []).append(x)
 
     # place capacitors above the top channel and drop their plates to it on Metal4

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the extracted `bias` in the filter (the `layout` key of `bias` set in a local copy of
+With the extracted `bias` in the filter (the `layout` key of `bias` set locally in
 `signoff/narif.toml`), the `startup` bench settles later after the wake edge than with the
 schematic. The schematic here is `cells/bias.spice` as drawn, without its estimated wire loads.
 
@@ -13,8 +13,8 @@ schematic. The schematic here is `cells/bias.spice` as drawn, without its estima
 | fast_hot | 3.44 / 3.05 | 10.09 / 9.98 | 3.71 / 4.19 |
 
 Every row of `startup` still holds (20 us and 25 us), and at fast_hot the supply ramp of 1 us
-even settles sooner. At typ the observed tail current reaches 92%
-of its final value 0.5 us after the wake edge with the schematic, and 30% with the drawn cell.
+even settles sooner. At typ the observed tail current reaches 92% of its final value 0.5 us after
+the wake edge with the schematic, and 30% with the drawn cell.
 
 ## Cause
 

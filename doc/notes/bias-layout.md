@@ -72,6 +72,11 @@ transconductor tail (6u/10u, drain 0.4 V below the supply) on `vbp` at the end o
 The limit is 0.5 LSB. The fast_hot figure comes from the leakage of the off legs, as on the
 schematic. Mismatch is not simulated in this row.
 
+On the extracted cell every unit draws its own mismatch. A 30-sample run at typ (`signoff sim
+signoff/bias.toml bias_dnl --corner typ --samples 30`) gave a worst DNL between 0.11 and 0.48 LSB
+over the samples (sigma 0.096 LSB), no falling step in any sample, and a sigma of 3.0% on the
+current at code 0 (13.4 nA of 441 nA).
+
 `make rules` gives 2.90 um as the worst distance from N+ to a substrate tie (LU.b allows 20 um),
 0.36 um as the smallest Metal1 space beside a wide line (0.22 um allowed) and 0.50 um on Metal5
 (0.24 um allowed).
