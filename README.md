@@ -141,11 +141,22 @@ goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
   the comparator's decision with the wrong sign fails `logic_bench`. In `signoff/ota.toml`, one
   half of the input pair drawn in the other tail's well fails LVS.
 
-The drawn transconductor has its own configuration, `signoff/ota.toml`, which in the same CI run
-gave SIGNOFF PASS: DRC clean, LVS matched, 29922 um2, and an extracted DC gain of 78.30, 79.97 and
-74.00 dB at typ, slow_cold and fast_hot. `doc/plots/ota_layout.png` shows the drawn cell (`make
-plots`). The crossings of the ranges are recorded in `doc/crossings.rst`, and the design notes
-"Trim centring" and "Calibration aim" hold the crossings run after the trim was centred.
+Every drawn cell has its own configuration of kind analog, with DRC, LVS, its extraction
+(capacitance only), a planted fault where one is listed, and one row on the cell alone at every
+corner. In the same CI run each of them gave SIGNOFF PASS:
+
+| cell | drawn as | area (um2) | wiring (fF) | row on the cell alone | limit | typ, slow_cold, fast_hot |
+|---|---|---|---|---|---|---|
+| `ota` | sinks, tails, top sources and NMOS cascodes in halves placed about the input pair's centre; input and boost pairs common-centroid | 29103 | 1434 | `ota_gain`, DC gain with CMFB | >= 50 dB | 78.17, 79.85, 74.21 dB |
+| `caps` | C1, C2 and Crep as 366 MIM units of 6.71 um in 28 mirrored columns, each node pair's floating and grounded units centred, dummies at the column ends | 58597 | 1481 | `caps_c1_c2`, per-side C1/C2 | 0.4700 to 0.4715 | 0.47068, 0.47041, 0.47100 |
+| `bank` | eight 24.88 um units a half in mirrored columns, with its switches | 14166 | 227 | `bank_ratio`, bank capacitance against node 1's MIMs | 3.215 to 3.247 | 3.2317, 3.2287, 3.2354 |
+| `bias` | the 31 DAC units, the diode and the fixed leg interleaved about one centre with dummies, the beta multiplier's pair matched, the rppd reference in straight segments with dummies | 28326 | 1605 | `bias_dnl`, worst DNL over the 32 codes | <= 0.5 LSB | 0.0009, 0.0024, 0.029 LSB (no mismatch) |
+| `strongarm` | input pair as four units A B B A with dummies, latch and routing mirrored about one axis | 2890 | 167 | `strongarm_tdec`, decision time at 1 mV | <= 100 ns | 35.54, 45.39, 27.7 ns |
+
+The planted faults of the drawn cells are one half of the ota's input pair drawn in the other
+tail's well and the comparator's right outer input unit drawn as the other input's. LVS fails on
+each. `make rules` measures the substrate-tie distance and the spacing beside wide lines on every
+drawn cell, and `doc/plots/` holds a picture of each (`make plots`).
 
 `signoff/pending` is empty, because every row is met and every part of the specification is
 built. Outside CI, `make drift` records the corner's drift after calibration
