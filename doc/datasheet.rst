@@ -696,11 +696,11 @@ codes are those of that design.
 Area
 ----
 
-The drawn transconductor measures 204.7 um by 146.2 um, 29922 um2, as its configuration
-``signoff/ota.toml`` reports. The whole filter is not drawn. ``make area`` estimates it from the
-drawn transconductor, the MIM of the biquad, the replica and the banks, and the device area of the
-other blocks scaled by the ratio of drawn area to device area of the transconductor (16.0). The
-banks are counted at their MIM and switch area alone. It is an estimate, not a layout.
+Every block but the replica's switches is drawn, and each drawn cell's area is the bounding box that
+its configuration reports. ``make area`` adds them up, and estimates the replica's switches from
+their device area scaled by the ratio of drawn area to device area of the transconductor (15.5).
+The top level is not drawn, so the sum leaves out the wiring between blocks and the space a
+floorplan would take.
 
 .. list-table::
    :header-rows: 1
@@ -711,28 +711,28 @@ banks are counted at their MIM and switch area alone. It is an estimate, not a l
      - Area (um2)
    * - ota, drawn
      - 5
-     - 29922
-     - 149609
-   * - bias, estimate
+     - 29103
+     - 145516
+   * - capacitor array (caps), drawn
      - 1
-     - 17985
-     - 17985
+     - 58597
+     - 58597
+   * - 25 kHz bank, drawn
+     - 3
+     - 14166
+     - 42498
+   * - bias, drawn
+     - 1
+     - 28326
+     - 28326
+   * - strongarm, drawn
+     - 1
+     - 2890
+     - 2890
    * - repsw, estimate
      - 1
-     - 197
-     - 197
-   * - strongarm, estimate
-     - 1
-     - 1535
-     - 1535
-   * - MIM of the biquad and the replica
-     - 1
-     - 17367
-     - 17367
-   * - 25 kHz bank, MIM and switches, estimate
-     - 3
-     - 10014
-     - 30041
+     - 192
+     - 192
    * - narif_cal, Liberty area of its cells
      - 1
      - 1366
@@ -741,13 +741,13 @@ banks are counted at their MIM and switch area alone. It is an estimate, not a l
      - 1
      - 105
      - 105
-   * - total, estimate
+   * - total of the cells
      -
      -
-     - 218206
+     - 279491
 
-The whole filter is therefore about 0.22 mm2 before its own floorplan, of which the banks are about
-0.03 mm2. The routed logic block of the flow (0.010 mm2 with its rings) is larger than its cells.
+The cells of the whole filter therefore take about 0.28 mm2 before a floorplan, of which the banks
+are 0.04 mm2. The routed logic block of the flow (0.010 mm2 with its rings) is larger than its cells.
 
 Plots
 -----
@@ -775,6 +775,22 @@ Plots
 
    The drawn transconductor (``make plots``).
 
+.. figure:: plots/caps_layout.png
+
+   The capacitor array of C1, C2 and Crep (``make plots``).
+
+.. figure:: plots/bank_layout.png
+
+   One 25 kHz bank with its switches (``make plots``).
+
+.. figure:: plots/bias_layout.png
+
+   The bias generator with its trim DAC (``make plots``).
+
+.. figure:: plots/strongarm_layout.png
+
+   The StrongARM comparator (``make plots``).
+
 Known limitations
 -----------------
 
@@ -792,17 +808,16 @@ These are known and open. None of them fails a row of the specification in the r
   same fraction of the ramp at every corner and sit in ``cal_th``. The preload's pull by the
   replica's common-mode loop follows the code and the corner and spreads the decision points from
   99.9 kHz (slow_cold) to 102.3 kHz (ff with wcs passives).
-* The transconductor's sinks, tails and top sources are drawn at opposite ends of their rows, not
-  about the input pair's centre, so a gradient across the cell becomes an offset that no mismatch
-  run shows.
 * The mismatch of ``cal`` at slow_cold is not part of CI, because it would take CI past its time
   budget. Run once outside CI (``signoff sim signoff/narif.toml cal --corner slow_cold --at temp=0
   --samples 10 -j 8``, revision dfe28fe), all ten samples calibrate, at 98.41 to 99.94 kHz and 24.56 to
   24.94 kHz with ``fsel`` high, on codes 25 to 30. The sample at code 30 keeps one spare code, and
   the fitted Q runs from 0.7021 to 0.7044, so four samples lie below the 0.7036 that the row
   q_butterworth holds at the corners without mismatch.
-* Only the transconductor is drawn. The other blocks, the banks among them, are simulated from
-  their schematics with estimated wire loads, and the area of the whole filter is an estimate.
+* The replica's switches and the top level are not drawn. The switches are simulated from their
+  schematic, the wires between blocks are estimated loads, and the area is the sum of the cells.
+* Q sits within 0.05% of the ends of its row at slow_cold and fast_hot: the corners spread it by
+  0.90% against the row's 0.99% (design note "Q with every block drawn").
 * The records on the model (THD against amplitude, the trim search) were made on the design before
   the 25 kHz banks and the trim centring.
 * The noise of the calibration itself is not simulated, because ngspice devices are silent in
