@@ -573,13 +573,14 @@ Untrimmed output offset
 -----------------------
 
 Narif has no offset trim. With both inputs shorted at 0.4 V and the code from the ``.ac`` search,
-the differential output offset over 10 fixed-seed mismatch samples at typ has a mean of -0.50 mV
-and a sigma of 3.04 mV, from -5.72 to 3.71 mV. The figures come from ``signoff sim
-signoff/narif.toml offset --corner typ --samples 10 -j 5`` at revision 95f8e7b (the circuit of the
-CI run above), on the schematic with the extracted transconductor, and from
-``scripts/offset_stats.py`` on that run (``make offset`` runs both, one sample at a time). Because
-the filter has a DC gain of one, this is also about the input-referred offset. The design before
-the trim centring gave a sigma of 3.44 mV.
+the differential output offset over 10 fixed-seed mismatch samples at typ has a mean of -1.29 mV
+and a sigma of 2.97 mV, from -5.58 to 4.10 mV. The figures come from ``make offset`` (``signoff sim
+signoff/narif.toml offset --corner typ --samples 10 -j 1``, then ``scripts/offset_stats.py``) on
+the circuit of revision abf7d7a, with every drawn block extracted. Without mismatch the same bench
+gives an offset under 1 nV, so the drawn cells' wiring adds no systematic offset at DC. Because the
+filter has a DC gain of one, this is also about the input-referred offset. The layout before the
+transconductor's halves were placed about the input pair's centre gave a sigma of 3.04 mV. No bench
+simulates a gradient across a cell.
 
 Calibration logic
 -----------------

@@ -6,7 +6,8 @@ limits. Each finding below carries its failing case, its severity, the fix that 
 the bench or record that covers it. A second reading of the plan added R2-1 and R2-2. R4-1 to
 R4-10 come from a review of the circuit that was signed off at 100 kHz, and of the plan for the
 25 kHz corner and the trim centring. Figures quoted here come from the schematic with the extracted
-transconductor, and the README names the runs behind them.
+transconductor, except those of R4-4, which come from the circuit with every drawn block
+extracted, and the README names the runs behind them.
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +191,15 @@ transconductor, and the README names the runs behind them.
        its top source and cascode on its own side of the input pair, so a gradient across the cell
        becomes a differential current at the folding nodes.
      - major
-     - Open. It belongs to the drawing of the remaining blocks, where the sinks, the tails and the
-       top sources are interdigitated or placed common-centroid about the pair's centre.
-     - Not covered yet. The drawn ota's DRC and LVS, and the offset record redone on the new cell,
-       will cover it.
+     - Fixed. The sinks, the common-mode sinks, the NMOS cascodes, the tails and the top sources are
+       split in halves placed in mirrored order about a row axis, and every row with an axis is
+       aligned over the input pair's centre; ``layout/ota.py`` prints each pair's centroid (0.00 um
+       from the centre for every one). The PMOS cascodes stay whole beside their outputs, and the
+       bias diode takes fingers as wide as the tail halves (design note "Transconductor halves
+       placed about the pair's centre").
+     - ``signoff/ota.toml`` (DRC, LVS and the input-pair fault) in the CI run that the README names,
+       and the offset record redone on the new cell (the datasheet's "Untrimmed output offset",
+       revision abf7d7a: sigma 2.97 mV against 3.04 mV). No bench simulates a gradient.
    * - R4-5
      - Banks of exactly three times each node's capacitance put fc25 0.35% to 1.6% below fc/4,
        because the excess phase lifts fc by about 1% and fc25 by a quarter of that.
