@@ -333,8 +333,9 @@ Mismatch at slow_cold after the trim centring
 ---------------------------------------------
 
 ``signoff sim signoff/narif.toml cal --corner slow_cold --at temp=0 --samples 10 -j 8`` was run once
-outside CI on the circuit of the CI run of 8d915df. Every sample calibrates below code 31, where six
-of ten samples of the design before the trim centring landed at code 31.
+outside CI during the 25 kHz corner work, on a revision that was later squashed into b539276 and
+is no longer in the history. Every sample calibrates below code 31, where six of ten samples of the
+design before the trim centring landed at code 31.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +350,29 @@ of ten samples of the design before the trim centring landed at code 31.
      - 24.56 to 24.94 kHz
    * - fitted Q
      - 0.7021 to 0.7044
+
+Mismatch at slow_cold with every block drawn
+--------------------------------------------
+
+The same command, with ``-j 4``, was run once outside CI on revision abf7d7a, where the
+transconductor, the capacitor array, the banks, the bias generator and the comparator are
+extracted. Every sample calibrates, and the highest code is 29, which keeps two spare codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over ten samples
+   * - code
+     - 24 to 29
+   * - fc
+     - 97.87 to 100.21 kHz
+   * - fc25
+     - 24.34 to 24.92 kHz
+   * - fitted Q
+     - 0.7003 to 0.7066
+
+Three samples (0.7003, 0.7026 and 0.7029) lie below the 0.7036 that the row q_butterworth holds at
+the corners without mismatch. The lowest sample, at 97.87 kHz and 24.34 kHz, stays inside the
+stretch goal of 3% at both corners.
+

@@ -810,11 +810,11 @@ These are known and open. None of them fails a row of the specification in the r
   replica's common-mode loop follows the code and the corner and spreads the decision points from
   99.9 kHz (slow_cold) to 102.3 kHz (ff with wcs passives).
 * The mismatch of ``cal`` at slow_cold is not part of CI, because it would take CI past its time
-  budget. Run once outside CI (``signoff sim signoff/narif.toml cal --corner slow_cold --at temp=0
-  --samples 10 -j 8``, revision dfe28fe), all ten samples calibrate, at 98.41 to 99.94 kHz and 24.56 to
-  24.94 kHz with ``fsel`` high, on codes 25 to 30. The sample at code 30 keeps one spare code, and
-  the fitted Q runs from 0.7021 to 0.7044, so four samples lie below the 0.7036 that the row
-  q_butterworth holds at the corners without mismatch.
+  budget. Run once outside CI on revision abf7d7a (``signoff sim signoff/narif.toml cal --corner
+  slow_cold --at temp=0 --samples 10 -j 4``), all ten samples calibrate, at 97.87 to 100.21 kHz and
+  24.34 to 24.92 kHz with ``fsel`` high, on codes 24 to 29. The fitted Q runs from 0.7003 to
+  0.7066, so three samples lie below the 0.7036 that the row q_butterworth holds at the corners
+  without mismatch (``doc/crossings.rst``).
 * The replica's switches and the top level are not drawn. The switches are simulated from their
   schematic, the wires between blocks are estimated loads, and the area is the sum of the cells.
 * Q sits within 0.05% of the ends of its row at slow_cold and fast_hot: the corners spread it by
