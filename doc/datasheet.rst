@@ -159,8 +159,8 @@ transconductors pull both nodes to vss. The filter then draws 2.08 nA from the v
 fast_hot.
 
 A change of ``fsel`` while awake settles like a step of the new corner. With 100 mVpp at 10 kHz
-at the input at typ, the output is within 1% of its new steady sine 36.98 us after ``fsel`` rises
-and 8.63 us after it falls (``doc/records/mode_change.md``, a block deck run once outside CI).
+at the input at typ, the output is within 1% of its new steady sine 36.97 us after ``fsel`` rises
+and 8.61 us after it falls (``doc/records/mode_change.md``, a block deck run once outside CI).
 After wake with ``fsel`` high, the output needs about 46 us to reach 1%, against 42 us for an
 ideal Butterworth at 25 kHz, so the project holds wake at 25 kHz to 100 us, the wake limit scaled by
 the corner ratio.

@@ -10,12 +10,12 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 
 # what each bench simulates, beside signoff's own label
 SIMULATED = {
-    "ota_gain": "extracted ota",
+    "ota_gain": "extracted ota and bias",
     "model": "model against the transistors",
     "logic": "RTL in Icarus",
     "flow": "routed layout, extracted",
 }
-TRANSISTORS = "transistors"
+TRANSISTORS = "transistors, drawn cells extracted"
 
 
 def limit_text(row):

@@ -18,8 +18,8 @@ on node 1 and from 55.45 um to 55.9 um on node 2, so C1 is 9.85 pF and C2 is 20.
 | fast_hot | 4 | | 100.54 kHz | 0.7210 | 0.7098 |
 
 The figures after come from `signoff sim signoff/narif.toml cal --corner CORNER --samples 0 -j 1`
-on revision a87a0f8, and the typ figures before from the same command on revision 5fa707c. The
-slow_cold and fast_hot Q before come from the held `.ac` of the same netlist at codes 30 and 4.
+on two revisions of the 25 kHz corner work, after and before the change, which were later squashed
+into b539276. The slow_cold and fast_hot Q before come from the held `.ac` of the same netlist at codes 30 and 4.
 Q is |H| = K/sqrt((1 - (f/f0)^2)^2 + (f/(f0 Q))^2) fitted to `cal_ac.txt` up to three times fc.
 The calibration itself is unchanged, because the replica sets the code, so the lower fc is the
 corner's own shape. The spread over the corners is 0.85%, so the limit of 0.5% either side of
