@@ -516,8 +516,8 @@ Drift after calibration
 
 The code is held after power-on, so the corner follows temperature and supply from then on.
 ``make drift`` calibrates the whole circuit at a corner's temperature, holds the code, and runs
-``.ac`` at 0, 27 and 70 C and at 1.14, 1.2 and 1.32 V (``doc/records/drift.md``, revision
-a1ccec2, the circuit of the CI run above).
+``.ac`` at 0, 27 and 70 C and at 1.14, 1.2 and 1.32 V (``doc/records/drift.md``, on the circuit of
+revision abf7d7a, with every drawn block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -531,43 +531,43 @@ a1ccec2, the circuit of the CI run above).
      - fc from 1.14 to 1.32 V
    * - typ, 27 C
      - 11
-     - 100.49 kHz
-     - 100.13 kHz
-     - 99.33 kHz
-     - -165 ppm/K
-     - 99.90 to 100.52 kHz
+     - 100.67 kHz
+     - 100.31 kHz
+     - 99.53 kHz
+     - -162 ppm/K
+     - 100.09 to 100.70 kHz
    * - typ, 0 C
      - 11
-     - 100.49 kHz
-     - 100.13 kHz
-     - 99.33 kHz
-     - -165 ppm/K
-     - 100.25 to 100.92 kHz (at 0 C)
+     - 100.67 kHz
+     - 100.31 kHz
+     - 99.53 kHz
+     - -162 ppm/K
+     - 100.42 to 101.10 kHz (at 0 C)
    * - typ, 70 C
      - 12
-     - 102.19 kHz
-     - 101.81 kHz
-     - 101.03 kHz
-     - -163 ppm/K
-     - 100.83 to 101.38 kHz (at 70 C)
+     - 102.37 kHz
+     - 101.99 kHz
+     - 101.22 kHz
+     - -161 ppm/K
+     - 101.02 to 101.57 kHz (at 70 C)
    * - slow_cold, 0 C
-     - 26
-     - 99.45 kHz
-     - 99.10 kHz
-     - 98.43 kHz
-     - -146 ppm/K
-     - 99.45 to 100.06 kHz (at 0 C)
+     - 25
+     - 99.11 kHz
+     - 98.78 kHz
+     - 98.12 kHz
+     - -143 ppm/K
+     - 99.11 to 99.73 kHz (at 0 C)
    * - fast_hot, 70 C
      - 2
-     - 101.33 kHz
-     - 100.84 kHz
-     - 99.93 kHz
+     - 101.01 kHz
+     - 100.53 kHz
+     - 99.62 kHz
      - -198 ppm/K
-     - 99.21 to 99.93 kHz (at 70 C)
+     - 98.91 to 99.62 kHz (at 70 C)
 
-A part calibrated at one end of the temperature range stays within 2.2% of 100 kHz at the other
-end in these runs, the worst being typ calibrated at 70 C and cooled to 0 C. Calibrate again after power-on if your application needs the corner closer than
-that over temperature.
+A part calibrated at one end of the temperature range stays within 2.4% of 100 kHz at the other
+end in these runs, the worst being typ calibrated at 70 C and cooled to 0 C. Calibrate again after
+power-on if your application needs the corner closer than that over temperature.
 
 Untrimmed output offset
 -----------------------

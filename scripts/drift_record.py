@@ -10,8 +10,8 @@ from narif.measure import MeasureError  # noqa: E402
 
 HEADER = """# Corner drift after calibration
 
-Each row is one run of `benches/records/drift.sp` on the whole circuit (transistors, the extracted
-transconductor, the logic in d_cosim), written by `scripts/drift_record.py` (`make drift`). The run
+Each row is one run of `benches/records/drift.sp` on the whole circuit (transistors, every drawn
+cell extracted, the logic in d_cosim), written by `scripts/drift_record.py` (`make drift`). The run
 calibrates in transient at its own corner, holds the code, and then runs `.ac` with fsel low at 0,
 27 and 70 C at the corner's supply, and at 1.14, 1.2 and 1.32 V at the corner's temperature. The
 drift is the change of fc from 0 to 70 C over its value at 27 C. The runs were made at revision
