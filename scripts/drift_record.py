@@ -1,5 +1,6 @@
 """Corner drift after calibration, from the drift runs"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -32,7 +33,8 @@ def main(output, runs):
         cells = [label, str(figures["code"])]
         cells += [f"{figures[name]:.0f}" if name.startswith("drift") else f"{figures[name]:.2f}" for name in COLUMNS]
         rows.append("| " + " | ".join(cells) + " |")
-    revision = subprocess.run(
+    # name the revision that the runs were made on, which DRIFT_REVISION gives when HEAD has moved since
+    revision = os.environ.get("DRIFT_REVISION") or subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True
     ).stdout.strip()
     Path(output).write_text(HEADER.format(revision=revision) + "\n".join(rows) + "\n")
