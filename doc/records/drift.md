@@ -5,7 +5,7 @@ cell extracted, the logic in d_cosim), written by `scripts/drift_record.py` (`ma
 calibrates in transient at its own corner, holds the code, and then runs `.ac` with fsel low at 0,
 27 and 70 C at the corner's supply, and at 1.14, 1.2 and 1.32 V at the corner's temperature. The
 drift is the change of fc from 0 to 70 C over its value at 27 C. The runs were made at revision
-1ff9823.
+1ff9823, the first row at 5572c38, which differs from it only in documents.
 
 | run | code | fc at 0 C (kHz) | fc at 27 C (kHz) | fc at 70 C (kHz) | drift (ppm/K) | fc at 1.14 V (kHz) | fc at 1.2 V (kHz) | fc at 1.32 V (kHz) |
 |---|---|---|---|---|---|---|---|---|
