@@ -137,7 +137,7 @@ goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 - The `flow` bench routed and timed `narif_cal` in 74 s. Its slack is 19.23 ns for setup and
   0.366 ns for hold at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
 - The run's four planted faults were each caught. The fault of the degeneration resistor at half
-  its length fails `gm_per_side`, node 1's grounded capacitors at node 2's size fail `cmfb_pm`, and
+  its length fails `gm_per_side`, node 1's grounded capacitors in the array cut to node 2's count fail `cmfb_pm`, and
   the comparator's decision with the wrong sign fails `logic_bench`. In `signoff/ota.toml`, one
   half of the input pair drawn in the other tail's well fails LVS.
 
