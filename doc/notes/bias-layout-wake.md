@@ -13,8 +13,18 @@ schematic. The schematic here is `cells/bias.spice` as drawn, without its estima
 | fast_hot | 3.44 / 3.05 | 10.09 / 9.98 | 3.71 / 4.19 |
 
 Every row of `startup` still holds (20 us and 25 us), and at fast_hot the supply ramp of 1 us
-even settles sooner. At typ the observed tail current reaches 92% of its final value 0.5 us after
-the wake edge with the schematic, and 30% with the drawn cell.
+even settles sooner. The `wake` bench at typ moves by about 1 us too and holds its rows
+(`signoff sim signoff/narif.toml wake --corner typ`).
+
+| `wake` at typ | drawn | schematic |
+|---|---|---|
+| `settle_us` | 15.03 us | 14.07 us |
+| `settle_asleep_us` | 14.93 us | 14.07 us |
+| `settle25_us` | 47.25 us | 46.39 us |
+| `sleep_entry_ns` | 3.64 ns | 3.50 ns |
+
+In `startup` at typ, the observed tail current reaches 92% of its final value 0.5 us after the wake
+edge with the schematic, and 30% with the drawn cell.
 
 ## Cause
 
