@@ -22,7 +22,8 @@ The cell is 169.8 um by 166.8 um. From the bottom up:
 | 13, NMOS | beta multiplier pair `xmn1` and `xmn2` |
 | 14 | reference resistor |
 
-The two start-up capacitors (`xcq`, `xcks`) sit above the top channel.
+The two start-up capacitors (`xcq`, `xcks`) sit above the top channel. `doc/plots/bias_layout.png`
+shows the cell (`make plots`).
 
 ## Matching
 
