@@ -1,0 +1,26 @@
+# CI time with every block drawn
+
+With the capacitor array, the bank, the bias generator and the comparator drawn and extracted, the
+clean-clone CI of revision 7a0b09a spent 1902 s before its faults stage, against about 1500 s for the
+design where only the transconductor was drawn. Its spec stage alone needs about 12,200 s of
+simulation, so even a perfect packing on 8 cores takes about 25 minutes before the faults.
+
+## Causes
+
+- Magic extracts every finger of a device as a device of its own. The extracted transconductor
+  holds 180 MOS against 109 in its schematic, and the extracted bias 329 against 51, because every
+  DAC unit and cascode finger is a device. The whole filter now evaluates about 1,330 MOS in place
+  of about 700, and every `cal` run (24 of them in CI) takes about 300 s.
+- At slow_cold the operating points of `stab` at codes 0 and 31 fail gmin and source stepping and
+  fall back to ngspice's transient operating point, about 140 s each, so `stab` takes 790 s there
+  against 110 s at typ. Each of its four circuits converges alone at code 0 in under 7 s, and the
+  whole deck converges at code 13, so the combination at the ends of the trim is what fails.
+  Raising `itl1` to 500, `gminsteps` to 100 or `srcsteps` to 100 did not help. The planted fault on
+  node 1's grounded capacitors reruns `stab` at every corner, so it pays this cost again.
+
+## Fixes not yet made
+
+- Sign off on a netlist of the project's own (`extracted` in the cell's entry), made from Magic's by
+  merging the fingers of one device that share all four nets, which keeps every capacitance.
+- In `stab`, move from code to code with `alter` on the code sources and no `reset`, so that each
+  operating point starts from the last one, or give the four circuits their own runs.
