@@ -1,9 +1,11 @@
 # CI time with every block drawn
 
 With the capacitor array, the bank, the bias generator and the comparator drawn and extracted, the
-clean-clone CI of revision 7a0b09a spent 1902 s before its faults stage, against about 1500 s for the
-design where only the transconductor was drawn. Its spec stage alone needs about 12,200 s of
-simulation, so even a perfect packing on 8 cores takes about 25 minutes before the faults.
+clean-clone CI of revision 7a0b09a took 1902 s, although its faults stage stopped at once on a patch
+that no longer applied. The last clean-clone run on 8 free cores with only the transconductor drawn,
+on a revision later squashed into b539276, took 1653 s in all. The spec stage of 7a0b09a needs about
+12,200 s of simulation, so even a perfect packing on 8 cores takes about 25 minutes before the
+faults.
 
 ## Causes
 
