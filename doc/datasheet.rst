@@ -151,11 +151,11 @@ floating MIMs, worth three times the node's capacitance, onto each integrating n
 switches. Gm, the code and the common-mode capacitors stay as they are, and the replica has no
 bank, so one calibration serves both corners and you can change ``fsel`` at any time, awake,
 asleep or during calibration. The bank's MIM is sized on the simulated ratio of the two corners at
-typ, so fc25 sits at fc/4 there, and within 0.2% of it at every corner.
+typ, so fc25 sits at fc/4 there, and within 0.6% of it at every corner.
 
 While ``fsel`` is low, a small switch holds each bank plate at vcm, so no plate floats. Asleep,
 the bank switches close and the hold switches open whatever ``fsel`` is, because the sleeping
-transconductors pull both nodes to vss. The filter then draws 2.08 nA from the vcm reference at
+transconductors pull both nodes to vss. The filter then draws 2.07 nA from the vcm reference at
 fast_hot.
 
 A change of ``fsel`` while awake settles like a step of the new corner. With 100 mVpp at 10 kHz
@@ -169,9 +169,9 @@ Electrical characteristics
 --------------------------
 
 The table lists every row of the specification and of the project at each corner, with its limit.
-Every figure comes from one run of ``.ci/run`` on a clean clone of revision 8d915df, whose
-``signoff run signoff/narif.toml`` ended SIGNOFF PASS. Second and third clean-clone runs, of revisions
-d237378 and 8517809, gave the same figures. The rows fc_hot_wcs and cal_code_hot_wcs
+Every figure comes from one run of ``.ci/run`` on a clean clone of revision 7bf25a9, whose
+``signoff run signoff/narif.toml`` ended SIGNOFF PASS, with the transconductor, the capacitor array,
+the banks, the bias generator and the comparator extracted from their drawn layouts. The rows fc_hot_wcs and cal_code_hot_wcs
 run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at fast_hot with code 2; their figures
 stand in the column of the corner they start from. The README carries the same table.
 
@@ -187,156 +187,156 @@ stand in the column of the corner they start from. The README carries the same t
      - Label
    * - fc_typ
      - 95 to 105 kHz
-     - 100.1
+     - 100.3
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc
      - 95 to 105 kHz
-     - 100.1
-     - 99.45
-     - 99.93
-     - transistors
+     - 100.3
+     - 99.11
+     - 99.62
+     - transistors, drawn cells extracted
      - schematic
    * - fc_mismatch
      - 95 to 105 kHz
-     - 98.65 to 100.9 (10 samples)
+     - 98.12 to 100.7 (10 samples)
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc_stretch (stretch)
      - 97 to 103 kHz
-     - 100.1
-     - 99.45
-     - 99.93
-     - transistors
+     - 100.3
+     - 99.11
+     - 99.62
+     - transistors, drawn cells extracted
      - schematic
    * - fc_mismatch_stretch (stretch)
      - 97 to 103 kHz
-     - 98.65 to 100.9 (10 samples)
+     - 98.12 to 100.7 (10 samples)
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc25_typ
      - 23.75 to 26.25 kHz
-     - 25.03
+     - 25.04
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc25
      - 23.75 to 26.25 kHz
-     - 25.03
-     - 24.82
-     - 25.03
-     - transistors
+     - 25.04
+     - 24.64
+     - 24.98
+     - transistors, drawn cells extracted
      - schematic
    * - fc25_mismatch
      - 23.75 to 26.25 kHz
-     - 24.66 to 25.22 (10 samples)
+     - 24.49 to 25.15 (10 samples)
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc25_stretch (stretch)
      - 24.25 to 25.75 kHz
-     - 25.03
-     - 24.82
-     - 25.03
-     - transistors
+     - 25.04
+     - 24.64
+     - 24.98
+     - transistors, drawn cells extracted
      - schematic
    * - fc25_mismatch_stretch (stretch)
      - 24.25 to 25.75 kHz
-     - 24.66 to 25.22 (10 samples)
+     - 24.49 to 25.15 (10 samples)
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - dc_gain
      - >= 50 dB
-     - 78.3
-     - 79.97
-     - 74
-     - extracted ota
-     - schematic
+     - 78.17
+     - 79.85
+     - 74.21
+     - extracted ota and bias
+     - configured
    * - thd
      - <= -35 dB
      - -52.28
-     - -57.74
-     - -49.95
-     - transistors
+     - -57.32
+     - -49.9
+     - transistors, drawn cells extracted
      - schematic
    * - thd_stretch (stretch)
      - <= -40 dB
      - -52.28
-     - -57.74
-     - -49.95
-     - transistors
+     - -57.32
+     - -49.9
+     - transistors, drawn cells extracted
      - schematic
    * - wake
      - <= 25 us
-     - 14.08
-     - 14.42
-     - 13.35
-     - transistors
+     - 15.18
+     - 15.09
+     - 13.52
+     - transistors, drawn cells extracted
      - schematic
    * - noise
      - <= 150 uVrms
-     - 101.4
-     - 103.1
-     - 106.4
-     - transistors
+     - 99.92
+     - 101.5
+     - 104.6
+     - transistors, drawn cells extracted
      - schematic
    * - idd_active
      - <= 180 uA
-     - 20.59
+     - 19.97
      -
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - idd_pd
      - <= 1 uA
      -
      -
-     - 0.6689
-     - transistors
+     - 0.6687
+     - transistors, drawn cells extracted
      - schematic
    * - cmfb_pm
      - >= 45 deg
-     - 66.59
-     - 72.01
-     - 60.51
-     - transistors
+     - 68.28
+     - 73.2
+     - 62.53
+     - transistors, drawn cells extracted
      - schematic
    * - boost_n_pm
      - >= 45 deg
-     - 78.32
-     - 79.53
-     - 77.27
-     - transistors
+     - 77.2
+     - 78.4
+     - 76.39
+     - transistors, drawn cells extracted
      - schematic
    * - boost_p_pm
      - >= 45 deg
-     - 69.62
-     - 71.88
-     - 67.33
-     - transistors
+     - 68.81
+     - 71.11
+     - 66.53
+     - transistors, drawn cells extracted
      - schematic
    * - startup
      - <= 20 us
-     - 4.741
-     - 5.657
-     - 4.134
-     - transistors
+     - 4.943
+     - 6.398
+     - 3.688
+     - transistors, drawn cells extracted
      - schematic
    * - model_fc
      - <= 3 %
-     - 1.02
-     - 0.9785
-     - 1.172
+     - 0.9939
+     - 0.9116
+     - 1.176
      - model against the transistors
      - schematic
    * - logic_bench
@@ -376,115 +376,115 @@ stand in the column of the corner they start from. The README carries the same t
      - configured
    * - wake_from_sleep
      - <= 25 us
-     - 14.08
-     - 14.42
-     - 13.34
-     - transistors
+     - 15.08
+     - 14.94
+     - 13.52
+     - transistors, drawn cells extracted
      - schematic
    * - gm_per_side
      - 4.22 to 4.66 uS
      - 4.47
      -
      -
-     - extracted ota
-     - schematic
+     - extracted ota and bias
+     - configured
    * - fc_mismatch_fast_hot
      - 95 to 105 kHz
      -
      -
-     - 98.18 to 100.8 (10 samples)
-     - transistors
+     - 99.41 to 101.6 (10 samples)
+     - transistors, drawn cells extracted
      - schematic
    * - q_butterworth
      - 0.7036 to 0.7106
-     - 0.7071
-     - 0.7043
-     - 0.7103
-     - transistors
+     - 0.7068
+     - 0.7039
+     - 0.7102
+     - transistors, drawn cells extracted
      - schematic
    * - fc_mismatch_fast_hot_stretch (stretch)
      - 97 to 103 kHz
      -
      -
-     - 98.18 to 100.8 (10 samples)
-     - transistors
+     - 99.41 to 101.6 (10 samples)
+     - transistors, drawn cells extracted
      - schematic
    * - cal_code
      - 2 to 29
      - 11
-     - 26
+     - 25
      - 2
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - fc_hot_wcs
      - 95 to 105 kHz
      -
-     - 100.2
+     - 99.9
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - cal_code_hot_wcs
      - 2 to 29
      -
-     - 28
+     - 27
      -
-     - transistors
+     - transistors, drawn cells extracted
      - schematic
    * - sink_margin
      - >= 50 mV
      -
      -
-     - 56.21
-     - extracted ota
-     - schematic
+     - 53.99
+     - extracted ota and bias
+     - configured
    * - rep_cmfb_pm
      - >= 45 deg
-     - 59.62
-     - 66.51
-     - 52.93
-     - transistors
+     - 63.69
+     - 79.59
+     - 57.52
+     - transistors, drawn cells extracted
      - schematic
    * - model_fc25
      - <= 3 %
-     - 0.1112
-     - 0.05351
-     - 0.07649
+     - 0.1234
+     - 0.0899
+     - 0.07891
      - model against the transistors
      - schematic
    * - startup_output
      - <= 25 us
-     - 12.99
-     - 16.45
-     - 9.971
-     - transistors
+     - 13.77
+     - 17.69
+     - 10.34
+     - transistors, drawn cells extracted
      - schematic
    * - sleep_entry
      - <= 1000 ns
-     - 3.5
-     - 4.655
-     - 2.595
-     - transistors
+     - 3.598
+     - 4.793
+     - 2.668
+     - transistors, drawn cells extracted
      - schematic
    * - thd25
      - <= -35 dB
-     - -47
-     - -52.11
-     - -44.84
-     - transistors
+     - -46.99
+     - -51.77
+     - -44.85
+     - transistors, drawn cells extracted
      - schematic
    * - noise25
      - <= 150 uVrms
-     - 60.98
-     - 64.78
-     - 61.92
-     - transistors
+     - 59.89
+     - 63.48
+     - 60.67
+     - transistors, drawn cells extracted
      - schematic
    * - wake25
      - <= 100 us
-     - 46.39
-     - 46.65
-     - 45.88
-     - transistors
+     - 47.43
+     - 47.48
+     - 46.12
+     - transistors, drawn cells extracted
      - schematic
 
 The source column is the label that signoff gives the run. It reads "schematic" because the bias,
@@ -492,12 +492,12 @@ the replica switches, the comparator and the logic's buffers are simulated from 
 with estimated wire loads. The transconductor is the drawn cell, extracted with its capacitance, in
 every bench that holds it. The model row compares the Verilog-A model with the transistors.
 
-The calibration lands at code 11 at typ, 26 at slow_cold and 2 at fast_hot, and at code 28 on ss,
+The calibration lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss,
 1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. Both ends of the trim
-therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 98.65 to 100.86 kHz,
-and ten at fast_hot give 98.18 to 100.84 kHz, so the corner holds the stretch goal of 3% there. With
-``fsel`` high the same samples at typ give 24.66 to 25.22 kHz. The fitted Q after calibration is
-0.7071, 0.7043 and 0.7103 at typ, slow_cold and fast_hot.
+therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 98.12 to 100.75 kHz,
+and ten at fast_hot give 99.41 to 101.56 kHz, so the corner holds the stretch goal of 3% there. With
+``fsel`` high the same samples at typ give 24.49 to 25.15 kHz. The fitted Q after calibration is
+0.7068, 0.7039 and 0.7102 at typ, slow_cold and fast_hot.
 
 The reference ratio is set from the whole circuit. For each bit, the comparator's decision point
 moves with the charge that the mid-ramp chop shares with the replica's output wiring, with the
@@ -625,7 +625,7 @@ capacitances C1 and C2. The ``model`` bench takes every parameter from block sim
 same corner: the code from an ``.ac`` search on the transistor biquad, Gm and Vlim from a tanh fit
 to a DC sweep of one extracted transconductor at that code, Rout from its output conductance with
 the common-mode loop attached, and C1 and C2 from the biquad's capacitors under the corner's models
-with the transconductors' terminal capacitances. With ``fsel`` high, the model adds the banks'
+with the transconductors' terminal capacitances, the array's as extracted. With ``fsel`` high, the model adds the banks'
 capacitance per side, read from an ``.ac`` of the bank cells alone, switched on and off, under the
 corner's models. In the CI run above:
 
@@ -644,34 +644,34 @@ corner's models. In the CI run above:
      - Errors
    * - typ
      - 11
-     - 4.488
-     - 178.9
-     - 1331
-     - 10.07, 20.13
-     - 30.11, 60.22
-     - 100.14, 99.11
-     - 25.03, 25.06
-     - 1.02%, 0.11%
+     - 4.489
+     - 178.8
+     - 1335
+     - 10.02, 20.09
+     - 30.12, 60.23
+     - 100.32, 99.32
+     - 25.04, 25.07
+     - 0.99%, 0.12%
    * - slow_cold
-     - 28
-     - 4.972
-     - 244.2
-     - 1132
-     - 10.96, 22.08
-     - 33.11, 66.22
-     - 101.17, 100.18
-     - 25.25, 25.26
-     - 0.98%, 0.05%
+     - 27
+     - 4.931
+     - 238.4
+     - 1152
+     - 10.86, 21.95
+     - 33.08, 66.17
+     - 100.90, 99.98
+     - 25.09, 25.12
+     - 0.91%, 0.09%
    * - fast_hot
      - 2
      - 4.043
-     - 159.0
-     - 1247
-     - 9.17, 18.17
-     - 27.11, 54.22
-     - 99.93, 98.76
-     - 25.03, 25.05
-     - 1.17%, 0.08%
+     - 158.9
+     - 1255
+     - 9.17, 18.23
+     - 27.15, 54.29
+     - 99.62, 98.45
+     - 24.98, 25.00
+     - 1.18%, 0.08%
 
 C2 here leaves out the ADC driver's 0.25 pF per side, which the model's testbench adds as the
 transistor testbench does.
@@ -756,13 +756,13 @@ Plots
 .. figure:: plots/response.png
 
    Frequency response after calibration at the three corners, with ``fsel`` low (solid) and high
-   (dashed), from ``cal`` on the schematic with the extracted transconductor (the CI run of
-   8d915df). The right half scales each curve to its nominal corner.
+   (dashed), from ``cal`` with every drawn block extracted (the CI run of 7bf25a9). The right half
+   scales each curve to its nominal corner.
 
 .. figure:: plots/wake.png
 
    Differential output through sleep and wake at typ with 50 mV at the input, from ``wake`` (the
-   CI run of 8d915df).
+   CI run of 7bf25a9).
 
 .. figure:: plots/thd_amplitude.png
 

@@ -54,92 +54,91 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 8d915df, with an
-empty HOME. Its `signoff run signoff/narif.toml` and `signoff run signoff/ota.toml` both ended
-SIGNOFF PASS, and the whole run took 29 min 23 s on 8 cores, while one block deck of the mode-change
-record shared a core with it for about half that time. A second clean-clone run of revision
-d237378, which changed only block decks, records, scripts of the datasheet and documents, ended
-SIGNOFF PASS on both configurations in 27 min 33 s with an identical `values.csv`. A third
-clean-clone run of revision 8517809, after code was shared between the measurements and the replica's
-netlist lost its second copy, also ended SIGNOFF PASS on both with an identical `values.csv`. It
-took 41 min 33 s because, for its first half, a stray earlier CI run of the same tree shared the
-machine, so its time says nothing about CI on 8 free cores. The transconductor in every bench is its
-drawn layout, extracted with its capacitance, and the bias, replica switches, comparator, banks and
-logic cells are simulated from their schematics with estimated wire loads. Signoff labels such a
-run "schematic", because not every block is drawn, and labels the figures of the project's command
-benches "configured". The column "simulated" says what each row was measured on. The limits are
-the specification's, and the datasheet (`doc/datasheet.rst`) carries the same table. The rows
-fc_hot_wcs and cal_code_hot_wcs run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at
-fast_hot with code 2; their figures stand in the column of the corner they start from.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 7bf25a9, with an
+empty HOME. All six configurations (`narif`, `ota`, `caps`, `bank`, `bias` and `strongarm`) ended
+SIGNOFF PASS, and `signoff/pending` was empty. The whole run took 34 min 31 s on 8 free cores, over
+the 30 minutes that the project aims at (design note "CI time with every block drawn"). The
+transconductor, the capacitor array, the banks, the bias generator and the comparator in every bench
+are their drawn layouts, extracted with their capacitance. The replica's switches and the kit's
+cells are simulated from their schematics, and the wires between blocks are estimated loads.
+Signoff labels such a run "schematic", because not every block is drawn, and labels a row whose
+blocks are all drawn, and the figures of the project's command benches, "configured". The column
+"simulated" says what each row was measured on. The limits are the specification's, and the
+datasheet (`doc/datasheet.rst`) carries the same table. The rows fc_hot_wcs and cal_code_hot_wcs
+run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at fast_hot with code 2. Their figures
+stand in the column of the corner they start from.
 
 | row | limit | typ | slow_cold | fast_hot | simulated | signoff's label |
 |---|---|---|---|---|---|---|
-| fc_typ | 95 to 105 kHz | 100.1 |  |  | transistors | schematic |
-| fc | 95 to 105 kHz | 100.1 | 99.45 | 99.93 | transistors | schematic |
-| fc_mismatch | 95 to 105 kHz | 98.65 to 100.9 (10 samples) |  |  | transistors | schematic |
-| fc_stretch (stretch) | 97 to 103 kHz | 100.1 | 99.45 | 99.93 | transistors | schematic |
-| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 98.65 to 100.9 (10 samples) |  |  | transistors | schematic |
-| fc25_typ | 23.75 to 26.25 kHz | 25.03 |  |  | transistors | schematic |
-| fc25 | 23.75 to 26.25 kHz | 25.03 | 24.82 | 25.03 | transistors | schematic |
-| fc25_mismatch | 23.75 to 26.25 kHz | 24.66 to 25.22 (10 samples) |  |  | transistors | schematic |
-| fc25_stretch (stretch) | 24.25 to 25.75 kHz | 25.03 | 24.82 | 25.03 | transistors | schematic |
-| fc25_mismatch_stretch (stretch) | 24.25 to 25.75 kHz | 24.66 to 25.22 (10 samples) |  |  | transistors | schematic |
-| dc_gain | >= 50 dB | 78.3 | 79.97 | 74 | extracted ota | schematic |
-| thd | <= -35 dB | -52.28 | -57.74 | -49.95 | transistors | schematic |
-| thd_stretch (stretch) | <= -40 dB | -52.28 | -57.74 | -49.95 | transistors | schematic |
-| wake | <= 25 us | 14.08 | 14.42 | 13.35 | transistors | schematic |
-| noise | <= 150 uVrms | 101.4 | 103.1 | 106.4 | transistors | schematic |
-| idd_active | <= 180 uA | 20.59 |  |  | transistors | schematic |
-| idd_pd | <= 1 uA |  |  | 0.6689 | transistors | schematic |
-| cmfb_pm | >= 45 deg | 66.59 | 72.01 | 60.51 | transistors | schematic |
-| boost_n_pm | >= 45 deg | 78.32 | 79.53 | 77.27 | transistors | schematic |
-| boost_p_pm | >= 45 deg | 69.62 | 71.88 | 67.33 | transistors | schematic |
-| startup | <= 20 us | 4.741 | 5.657 | 4.134 | transistors | schematic |
-| model_fc | <= 3 % | 1.02 | 0.9785 | 1.172 | model against the transistors | schematic |
+| fc_typ | 95 to 105 kHz | 100.3 |  |  | transistors, drawn cells extracted | schematic |
+| fc | 95 to 105 kHz | 100.3 | 99.11 | 99.62 | transistors, drawn cells extracted | schematic |
+| fc_mismatch | 95 to 105 kHz | 98.12 to 100.7 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc_stretch (stretch) | 97 to 103 kHz | 100.3 | 99.11 | 99.62 | transistors, drawn cells extracted | schematic |
+| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 98.12 to 100.7 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc25_typ | 23.75 to 26.25 kHz | 25.04 |  |  | transistors, drawn cells extracted | schematic |
+| fc25 | 23.75 to 26.25 kHz | 25.04 | 24.64 | 24.98 | transistors, drawn cells extracted | schematic |
+| fc25_mismatch | 23.75 to 26.25 kHz | 24.49 to 25.15 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc25_stretch (stretch) | 24.25 to 25.75 kHz | 25.04 | 24.64 | 24.98 | transistors, drawn cells extracted | schematic |
+| fc25_mismatch_stretch (stretch) | 24.25 to 25.75 kHz | 24.49 to 25.15 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| dc_gain | >= 50 dB | 78.17 | 79.85 | 74.21 | extracted ota and bias | configured |
+| thd | <= -35 dB | -52.28 | -57.32 | -49.9 | transistors, drawn cells extracted | schematic |
+| thd_stretch (stretch) | <= -40 dB | -52.28 | -57.32 | -49.9 | transistors, drawn cells extracted | schematic |
+| wake | <= 25 us | 15.18 | 15.09 | 13.52 | transistors, drawn cells extracted | schematic |
+| noise | <= 150 uVrms | 99.92 | 101.5 | 104.6 | transistors, drawn cells extracted | schematic |
+| idd_active | <= 180 uA | 19.97 |  |  | transistors, drawn cells extracted | schematic |
+| idd_pd | <= 1 uA |  |  | 0.6687 | transistors, drawn cells extracted | schematic |
+| cmfb_pm | >= 45 deg | 68.28 | 73.2 | 62.53 | transistors, drawn cells extracted | schematic |
+| boost_n_pm | >= 45 deg | 77.2 | 78.4 | 76.39 | transistors, drawn cells extracted | schematic |
+| boost_p_pm | >= 45 deg | 68.81 | 71.11 | 66.53 | transistors, drawn cells extracted | schematic |
+| startup | <= 20 us | 4.943 | 6.398 | 3.688 | transistors, drawn cells extracted | schematic |
+| model_fc | <= 3 % | 0.9939 | 0.9116 | 1.176 | model against the transistors | schematic |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | flow_route | <= 0 | 0 |  |  | routed layout, extracted | configured |
 | flow_setup | >= 0 ns | 19.23 |  |  | routed layout, extracted | configured |
 | flow_hold | >= 0 ns | 0.1181 |  |  | routed layout, extracted | configured |
-| wake_from_sleep | <= 25 us | 14.08 | 14.42 | 13.34 | transistors | schematic |
-| gm_per_side | 4.22 to 4.66 uS | 4.47 |  |  | extracted ota | schematic |
-| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 98.18 to 100.8 (10 samples) | transistors | schematic |
-| q_butterworth | 0.7036 to 0.7106 | 0.7071 | 0.7043 | 0.7103 | transistors | schematic |
-| fc_mismatch_fast_hot_stretch (stretch) | 97 to 103 kHz |  |  | 98.18 to 100.8 (10 samples) | transistors | schematic |
-| cal_code | 2 to 29 | 11 | 26 | 2 | transistors | schematic |
-| fc_hot_wcs | 95 to 105 kHz |  | 100.2 |  | transistors | schematic |
-| cal_code_hot_wcs | 2 to 29 |  | 28 |  | transistors | schematic |
-| sink_margin | >= 50 mV |  |  | 56.21 | extracted ota | schematic |
-| rep_cmfb_pm | >= 45 deg | 59.62 | 66.51 | 52.93 | transistors | schematic |
-| model_fc25 | <= 3 % | 0.1112 | 0.05351 | 0.07649 | model against the transistors | schematic |
-| startup_output | <= 25 us | 12.99 | 16.45 | 9.971 | transistors | schematic |
-| sleep_entry | <= 1000 ns | 3.5 | 4.655 | 2.595 | transistors | schematic |
-| thd25 | <= -35 dB | -47 | -52.11 | -44.84 | transistors | schematic |
-| noise25 | <= 150 uVrms | 60.98 | 64.78 | 61.92 | transistors | schematic |
-| wake25 | <= 100 us | 46.39 | 46.65 | 45.88 | transistors | schematic |
+| wake_from_sleep | <= 25 us | 15.08 | 14.94 | 13.52 | transistors, drawn cells extracted | schematic |
+| gm_per_side | 4.22 to 4.66 uS | 4.47 |  |  | extracted ota and bias | configured |
+| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 99.41 to 101.6 (10 samples) | transistors, drawn cells extracted | schematic |
+| q_butterworth | 0.7036 to 0.7106 | 0.7068 | 0.7039 | 0.7102 | transistors, drawn cells extracted | schematic |
+| fc_mismatch_fast_hot_stretch (stretch) | 97 to 103 kHz |  |  | 99.41 to 101.6 (10 samples) | transistors, drawn cells extracted | schematic |
+| cal_code | 2 to 29 | 11 | 25 | 2 | transistors, drawn cells extracted | schematic |
+| fc_hot_wcs | 95 to 105 kHz |  | 99.9 |  | transistors, drawn cells extracted | schematic |
+| cal_code_hot_wcs | 2 to 29 |  | 27 |  | transistors, drawn cells extracted | schematic |
+| sink_margin | >= 50 mV |  |  | 53.99 | extracted ota and bias | configured |
+| rep_cmfb_pm | >= 45 deg | 63.69 | 79.59 | 57.52 | transistors, drawn cells extracted | schematic |
+| model_fc25 | <= 3 % | 0.1234 | 0.0899 | 0.07891 | model against the transistors | schematic |
+| startup_output | <= 25 us | 13.77 | 17.69 | 10.34 | transistors, drawn cells extracted | schematic |
+| sleep_entry | <= 1000 ns | 3.598 | 4.793 | 2.668 | transistors, drawn cells extracted | schematic |
+| thd25 | <= -35 dB | -46.99 | -51.77 | -44.85 | transistors, drawn cells extracted | schematic |
+| noise25 | <= 150 uVrms | 59.89 | 63.48 | 60.67 | transistors, drawn cells extracted | schematic |
+| wake25 | <= 100 us | 47.43 | 47.48 | 46.12 | transistors, drawn cells extracted | schematic |
 
-`cal` lands at code 11 at typ, 26 at slow_cold and 2 at fast_hot, and at code 28 on ss, 1.14 V,
+`cal` lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss, 1.14 V,
 70 C with wcs passives, so both ends of the trim keep two spare codes. The fitted Q after
-calibration is 0.7071, 0.7043 and 0.7103, with f0 at 100.14, 99.87 and 99.48 kHz. The mismatch
+calibration is 0.7068, 0.7039 and 0.7102, with f0 at 100.37, 99.61 and 99.20 kHz. The mismatch
 rows run 10 fixed-seed samples at typ and at fast_hot, and every sample lands within the stretch
 goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 
-- fc25/fc is 0.2500 at typ, 0.2495 at slow_cold and 0.2505 at fast_hot. Asleep at fast_hot, the
-  filter draws 2.08 nA from the vcm reference with `fsel` low and with it high.
+- fc25/fc is 0.2496 at typ, 0.2486 at slow_cold and 0.2507 at fast_hot. Asleep at fast_hot, the
+  filter draws 2.07 nA from the vcm reference with `fsel` low and with it high.
 - The replica's common-mode loop, at code 29 (the highest code that any corner or crossing
-  reaches), has 59.6, 66.5 and 52.9 deg of phase margin at typ, slow_cold and fast_hot.
-- The `model` bench finds codes 11, 28 and 2 by its own `.ac` search. There the Verilog-A model
-  reads 99.11, 100.18 and 98.76 kHz against 100.14, 101.17 and 99.93 kHz on the transistors, and
-  25.06, 25.26 and 25.05 kHz against 25.03, 25.25 and 25.03 kHz with `fsel` high, with Gm 4.488,
-  4.972 and 4.043 uS.
+  reaches), has 63.7, 79.6 and 57.5 deg of phase margin at typ, slow_cold and fast_hot. At
+  slow_cold the operating points of `stab` at codes 0 and 31 converge only through ngspice's
+  transient fallback.
+- The `model` bench finds codes 11, 27 and 2 by its own `.ac` search. There the Verilog-A model
+  reads 99.32, 99.98 and 98.45 kHz against 100.32, 100.90 and 99.62 kHz on the transistors, and
+  25.07, 25.12 and 25.00 kHz against 25.04, 25.09 and 24.98 kHz with `fsel` high, with Gm 4.489,
+  4.931 and 4.043 uS.
 - The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
   test.
-- The `flow` bench routed and timed `narif_cal` in 74 s. Its slack is 19.23 ns for setup and
+- The `flow` bench routed and timed `narif_cal` in 51 s. Its slack is 19.23 ns for setup and
   0.366 ns for hold at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
-- The run's four planted faults were each caught. The fault of the degeneration resistor at half
-  its length fails `gm_per_side`, node 1's grounded capacitors in the array cut to node 2's count fail `cmfb_pm`, and
-  the comparator's decision with the wrong sign fails `logic_bench`. In `signoff/ota.toml`, one
-  half of the input pair drawn in the other tail's well fails LVS.
+- The run's five planted faults were each caught. The degeneration resistor at half its length
+  fails `gm_per_side`, node 1's grounded capacitors in the array cut to node 2's count fail
+  `cmfb_pm`, and the comparator's decision with the wrong sign fails `logic_bench`. In
+  `signoff/ota.toml`, one half of the input pair drawn in the other tail's well fails LVS, and in
+  `signoff/strongarm.toml`, the right outer input unit drawn as the other input's fails LVS.
 
 Every drawn cell has its own configuration of kind analog, with DRC, LVS, its extraction
 (capacitance only), a planted fault where one is listed, and one row on the cell alone at every
