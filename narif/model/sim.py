@@ -189,6 +189,28 @@ def read_transconductor(folder, code):
     }
 
 
+def drive_lines(tag):
+    """Differential AC sources on one node pair, at vcm."""
+    return [f"V{tag}_p {tag}_p 0 dc {VCM} ac 0.5", f"V{tag}_n {tag}_n 0 dc {VCM} ac 0.5 180", ""]
+
+
+def admittance_control(pairs, output):
+    """The control block that writes each driven pair's admittance."""
+    admittances = " ".join(f"y_{tag}" for tag in pairs)
+    lines = [".control", "set num_threads=1", "ac dec 10 10k 1meg"]
+    lines += [f"let y_{tag} = -i(v{tag}_p) / 0.5" for tag in pairs]
+    return lines + [f"wrdata {output} {admittances}", ".endc", ".end", ""]
+
+
+def pair_capacitance(setup, stem, deck, pairs):
+    """Run a deck of driven node pairs and read the capacitance per side of each."""
+    run(setup, stem, deck)
+    freq, admittances = post.read_table(setup.folder / f"{stem}.txt", len(pairs), complex_values=True)
+    return {
+        tag: fit.admittance_at(freq, admittance, CAP_FREQ)[1] for tag, admittance in zip(pairs, admittances)
+    }
+
+
 def capacitor_deck(setup, netlist, subckt, pairs):
     """A deck of the subcircuit's capacitors alone, one copy for each differential node pair."""
     text = netlist.read_text()
@@ -202,23 +224,14 @@ def capacitor_deck(setup, netlist, subckt, pairs):
             names = {positive: f"{tag}_p", negative: f"{tag}_n"}
             mapped = [names.get(node, "0") for node in nodes]
             lines.append(f"{name}_{tag} {' '.join(mapped)} {model} {parameters}")
-        lines.append(f"V{tag}_p {tag}_p 0 dc {VCM} ac 0.5")
-        lines.append(f"V{tag}_n {tag}_n 0 dc {VCM} ac 0.5 180")
-        lines.append("")
-    admittances = " ".join(f"y_{tag}" for tag in pairs)
-    lines += [".control", "set num_threads=1", "ac dec 10 10k 1meg"]
-    lines += [f"let y_{tag} = -i(v{tag}_p) / 0.5" for tag in pairs]
-    lines += [f"wrdata {subckt}_caps.txt {admittances}", ".endc", ".end", ""]
+        lines += drive_lines(tag)
+    lines += admittance_control(pairs, f"{subckt}_caps.txt")
     return "\n".join(lines)
 
 
 def node_capacitance(setup, netlist, subckt, pairs):
     """Capacitance per side of each differential node pair, from the subcircuit's own capacitors."""
-    run(setup, f"{subckt}_caps", capacitor_deck(setup, netlist, subckt, pairs))
-    freq, admittances = post.read_table(setup.folder / f"{subckt}_caps.txt", len(pairs), complex_values=True)
-    return {
-        tag: fit.admittance_at(freq, admittance, CAP_FREQ)[1] for tag, admittance in zip(pairs, admittances)
-    }
+    return pair_capacitance(setup, f"{subckt}_caps", capacitor_deck(setup, netlist, subckt, pairs), pairs)
 
 
 def array_deck(setup, pairs):
@@ -231,23 +244,14 @@ def array_deck(setup, pairs):
         lines.append(f"* {positive} and {negative} driven, every other port grounded")
         names = {positive: f"{tag}_p", negative: f"{tag}_n"}
         lines.append(f"X{ARRAY}_{tag} {' '.join(names.get(port, '0') for port in ports)} {ARRAY}")
-        lines.append(f"V{tag}_p {tag}_p 0 dc {VCM} ac 0.5")
-        lines.append(f"V{tag}_n {tag}_n 0 dc {VCM} ac 0.5 180")
-        lines.append("")
-    admittances = " ".join(f"y_{tag}" for tag in pairs)
-    lines += [".control", "set num_threads=1", "ac dec 10 10k 1meg"]
-    lines += [f"let y_{tag} = -i(v{tag}_p) / 0.5" for tag in pairs]
-    lines += [f"wrdata {ARRAY}_nodes.txt {admittances}", ".endc", ".end", ""]
+        lines += drive_lines(tag)
+    lines += admittance_control(pairs, f"{ARRAY}_nodes.txt")
     return "\n".join(lines)
 
 
 def array_capacitance(setup, pairs):
     """Capacitance per side of each node pair in the capacitor array, as drawn where it is drawn."""
-    run(setup, f"{ARRAY}_nodes", array_deck(setup, pairs))
-    freq, admittances = post.read_table(setup.folder / f"{ARRAY}_nodes.txt", len(pairs), complex_values=True)
-    return {
-        tag: fit.admittance_at(freq, admittance, CAP_FREQ)[1] for tag, admittance in zip(pairs, admittances)
-    }
+    return pair_capacitance(setup, f"{ARRAY}_nodes", array_deck(setup, pairs), pairs)
 
 
 def bank_deck(setup, netlist, subckt, pairs):
