@@ -47,12 +47,20 @@ build/logic/narif_cal_gates.spice: scripts/logic_gates.py build/logic/narif_cal.
 # drawn cells, each by its own klayout.db script with the kit's PCells
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 GDS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
 .PHONY: layout
-layout: $(GDS) rules
+layout: $(GDS) $(MERGED) rules
 
 build/layout/%.gds: layout/%.py cells/%.spice
 	$${PYTHON_EXE:-python3} layout/$*.py
+
+# Magic's extraction of each drawn cell, with each transistor's fingers merged into one
+# instance (m), as the benches of the whole filter simulate it
+build/merged/%.spice: build/layout/%.gds signoff/%.toml scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # two of the kit's rules, measured on every drawn cell
 .PHONY: rules

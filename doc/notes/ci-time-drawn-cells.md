@@ -20,9 +20,9 @@ faults.
   Raising `itl1` to 500, `gminsteps` to 100 or `srcsteps` to 100 did not help. The planted fault on
   node 1's grounded capacitors reruns `stab` at every corner, so it pays this cost again.
 
-## Fixes not yet made
+## Fix
 
-- Sign off on a netlist of the project's own (`extracted` in the cell's entry), made from Magic's by
-  merging the fingers of one device that share all four nets, which keeps every capacitance.
-- In `stab`, move from code to code with `alter` on the code sources and no `reset`, so that each
-  operating point starts from the last one, or give the four circuits their own runs.
+The benches of the whole filter now simulate Magic's netlists with each transistor's fingers merged
+into one instance (design note "Fingers merged in the extracted netlists"). That takes the filter
+back to the schematics' device count, and `stab` at slow_cold finds every operating point by Newton.
+`stab` still steps its codes with `reset`, which now takes 61 to 83 s a corner.
