@@ -18,7 +18,12 @@ Ain [clk rst_n wake cmp] [clk_d rst_n_d wake_d cmp_d] logic_in
 Acal [clk_d rst_n_d wake_d cmp_d]
 + [code4_d code3_d code2_d code1_d code0_d cal_en_d cal_done_d bias_en_d rep_rst_d chop_d strobe_d]
 + narif_cal
-.model narif_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/narif_cal.vvp"]
+* d_cosim gives each output change of the logic to the analog side after delay. Where a change
+* comes more than delay before the analog step that it falls in, d_cosim cuts that step short, and
+* when ngspice then rejects the shorter step, Icarus has already run past the time that ngspice goes
+* back to ("time reversal in Icarus Shim VPI"). 10 ns covers the steps across the bench clock's 5 ns
+* edges, and is 1% of the clock period: every output of the logic moves by the same 10 ns.
+.model narif_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/narif_cal.vvp"] delay=10n
 Aout_code0 [code0_d] [code0] logic_out
 Aout_code1 [code1_d] [code1] logic_out
 Aout_code2 [code2_d] [code2] logic_out
@@ -56,6 +61,15 @@ Vheld_strobe strobe 0 {held_strobe * vdd}
 * unpowered instead.
 .if (held == 1 && supply_start == 1)
 .ic v(xnarif.decision)={held_cmp * vdd} v(xnarif.xcmp.qb)={(1 - held_cmp) * vdd}
+.endif
+
+* start the filter's nodes from the common-mode level in every held state
+* In two mismatch samples at typ, the held operating point with fsel high failed dynamic and true
+* gmin stepping, source stepping and the transient operating point, at codes 11 and 9, each with one
+* of ngspice's two linear solvers, although a solution exists. Started from vcm, both solvers reach
+* the same point in both samples (design note "Held operating point with fsel high").
+.if (held == 1 && supply_start == 1)
+.nodeset v(vcm)=0.4 v(outp)=0.4 v(outn)=0.4 v(xnarif.n1p)=0.4 v(xnarif.n1n)=0.4
 .endif
 
 * start the idle replica switches and comparator from their logic levels
