@@ -11,9 +11,10 @@ capacitance onto both integrating nodes, which moves the corner to 25 kHz with t
 Every block is transistors on the kit's devices, and the calibration logic runs in ngspice through
 d_cosim and Icarus. The transconductor, the capacitor array (C1, C2 and Crep in one common-centroid
 array), the 25 kHz bank, the bias generator and the comparator are drawn by their own scripts in
-`layout/`, and every bench simulates their extracted netlists. The replica's switches, the kit's
-buffers and the logic are simulated from their schematics, and the wires between blocks are
-estimated loads, because the top level is not drawn.
+`layout/`, and every bench simulates their extracted netlists, with each transistor's fingers
+merged into one instance (design note "Fingers merged in the extracted netlists"). The replica's
+switches, the kit's buffers and the logic are simulated from their schematics, and the wires
+between blocks are estimated loads, because the top level is not drawn.
 
 ## Block diagram
 
