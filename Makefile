@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl cal test pytest signoff clean
 
-all: rtl $(VENV)/.done layout model
+all: rtl $(VENV)/.done layout merged model
 
 # python environment for sizing scripts, measurements and tests
 $(VENV)/.done: requirements.txt
@@ -49,14 +49,20 @@ DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 GDS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: layout
-layout: $(GDS) $(MERGED) rules
+.PHONY: layout merged
+layout: $(GDS) rules
 
+# The kit's PCell library writes its preprocessed modules under the temporary folder and removes
+# them again, so each script gets a folder of its own, where scripts that run at once can't meet.
 build/layout/%.gds: layout/%.py cells/%.spice
-	$${PYTHON_EXE:-python3} layout/$*.py
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $${PYTHON_EXE:-python3} layout/$*.py
 
 # Magic's extraction of each drawn cell, with each transistor's fingers merged into one
-# instance (m), as the benches of the whole filter simulate it
+# instance (m), as the benches of the whole filter simulate it. It needs the layout to match its
+# schematic, so a planted fault that LVS must catch builds only the layout.
+merged: $(MERGED)
+
 build/merged/%.spice: build/layout/%.gds signoff/%.toml scripts/merge_fingers.py
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
