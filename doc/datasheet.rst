@@ -169,9 +169,10 @@ Electrical characteristics
 --------------------------
 
 The table lists every row of the specification and of the project at each corner, with its limit.
-Every figure comes from one run of ``.ci/run`` on a clean clone of revision 7bf25a9, whose
+Every figure comes from one run of ``.ci/run`` on a clean clone of revision 4dd25f1, whose
 ``signoff run signoff/narif.toml`` ended SIGNOFF PASS, with the transconductor, the capacitor array,
-the banks, the bias generator and the comparator extracted from their drawn layouts. The rows fc_hot_wcs and cal_code_hot_wcs
+the banks, the bias generator and the comparator extracted from their drawn layouts, each
+transistor's fingers merged into one instance. The rows fc_hot_wcs and cal_code_hot_wcs
 run on ss, 1.14 V and wcs passives at 70 C, and sink_margin at fast_hot with code 2; their figures
 stand in the column of the corner they start from. The README carries the same table.
 
@@ -201,7 +202,7 @@ stand in the column of the corner they start from. The README carries the same t
      - schematic
    * - fc_mismatch
      - 95 to 105 kHz
-     - 98.12 to 100.7 (10 samples)
+     - 99.18 to 101.6 (10 samples)
      -
      -
      - transistors, drawn cells extracted
@@ -215,7 +216,7 @@ stand in the column of the corner they start from. The README carries the same t
      - schematic
    * - fc_mismatch_stretch (stretch)
      - 97 to 103 kHz
-     - 98.12 to 100.7 (10 samples)
+     - 99.18 to 101.6 (10 samples)
      -
      -
      - transistors, drawn cells extracted
@@ -236,7 +237,7 @@ stand in the column of the corner they start from. The README carries the same t
      - schematic
    * - fc25_mismatch
      - 23.75 to 26.25 kHz
-     - 24.49 to 25.15 (10 samples)
+     - 24.75 to 25.37 (10 samples)
      -
      -
      - transistors, drawn cells extracted
@@ -250,7 +251,7 @@ stand in the column of the corner they start from. The README carries the same t
      - schematic
    * - fc25_mismatch_stretch (stretch)
      - 24.25 to 25.75 kHz
-     - 24.49 to 25.15 (10 samples)
+     - 24.75 to 25.37 (10 samples)
      -
      -
      - transistors, drawn cells extracted
@@ -278,8 +279,8 @@ stand in the column of the corner they start from. The README carries the same t
      - schematic
    * - wake
      - <= 25 us
-     - 15.18
-     - 15.09
+     - 15.19
+     - 15.1
      - 13.52
      - transistors, drawn cells extracted
      - schematic
@@ -307,14 +308,14 @@ stand in the column of the corner they start from. The README carries the same t
    * - cmfb_pm
      - >= 45 deg
      - 68.28
-     - 73.2
+     - 73.44
      - 62.53
      - transistors, drawn cells extracted
      - schematic
    * - boost_n_pm
      - >= 45 deg
      - 77.2
-     - 78.4
+     - 78.38
      - 76.39
      - transistors, drawn cells extracted
      - schematic
@@ -328,8 +329,8 @@ stand in the column of the corner they start from. The README carries the same t
    * - startup
      - <= 20 us
      - 4.943
-     - 6.398
-     - 3.688
+     - 6.348
+     - 3.689
      - transistors, drawn cells extracted
      - schematic
    * - model_fc
@@ -377,7 +378,7 @@ stand in the column of the corner they start from. The README carries the same t
    * - wake_from_sleep
      - <= 25 us
      - 15.08
-     - 14.94
+     - 14.93
      - 13.52
      - transistors, drawn cells extracted
      - schematic
@@ -392,7 +393,7 @@ stand in the column of the corner they start from. The README carries the same t
      - 95 to 105 kHz
      -
      -
-     - 99.41 to 101.6 (10 samples)
+     - 99.3 to 101.3 (10 samples)
      - transistors, drawn cells extracted
      - schematic
    * - q_butterworth
@@ -406,7 +407,7 @@ stand in the column of the corner they start from. The README carries the same t
      - 97 to 103 kHz
      -
      -
-     - 99.41 to 101.6 (10 samples)
+     - 99.3 to 101.3 (10 samples)
      - transistors, drawn cells extracted
      - schematic
    * - cal_code
@@ -440,27 +441,27 @@ stand in the column of the corner they start from. The README carries the same t
    * - rep_cmfb_pm
      - >= 45 deg
      - 63.69
-     - 79.59
+     - 69.98
      - 57.52
      - transistors, drawn cells extracted
      - schematic
    * - model_fc25
      - <= 3 %
      - 0.1234
-     - 0.0899
-     - 0.07891
+     - 0.08988
+     - 0.07892
      - model against the transistors
      - schematic
    * - startup_output
      - <= 25 us
-     - 13.77
+     - 13.78
      - 17.69
-     - 10.34
+     - 10.33
      - transistors, drawn cells extracted
      - schematic
    * - sleep_entry
      - <= 1000 ns
-     - 3.598
+     - 3.597
      - 4.793
      - 2.668
      - transistors, drawn cells extracted
@@ -487,16 +488,17 @@ stand in the column of the corner they start from. The README carries the same t
      - transistors, drawn cells extracted
      - schematic
 
-The source column is the label that signoff gives the run. It reads "schematic" because the bias,
-the replica switches, the comparator and the logic's buffers are simulated from their schematics
-with estimated wire loads. The transconductor is the drawn cell, extracted with its capacitance, in
-every bench that holds it. The model row compares the Verilog-A model with the transistors.
+The source column is the label that signoff gives the run. It reads "schematic" because the
+replica switches and the logic's buffers are simulated from their schematics, with estimated wire
+loads between the blocks. The transconductor, the capacitor array, the banks, the bias generator and
+the comparator are the drawn cells, extracted with their capacitance, in every bench that holds
+them. The model row compares the Verilog-A model with the transistors.
 
 The calibration lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss,
 1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. Both ends of the trim
-therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 98.12 to 100.75 kHz,
-and ten at fast_hot give 99.41 to 101.56 kHz, so the corner holds the stretch goal of 3% there. With
-``fsel`` high the same samples at typ give 24.49 to 25.15 kHz. The fitted Q after calibration is
+therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 99.18 to 101.65 kHz,
+and ten at fast_hot give 99.30 to 101.28 kHz, so the corner holds the stretch goal of 3% there. With
+``fsel`` high the same samples at typ give 24.75 to 25.37 kHz. The fitted Q after calibration is
 0.7068, 0.7039 and 0.7102 at typ, slow_cold and fast_hot.
 
 The reference ratio is set from the whole circuit. For each bit, the comparator's decision point
@@ -823,5 +825,7 @@ These are known and open. None of them fails a row of the specification in the r
   the 25 kHz banks and the trim centring.
 * The noise of the calibration itself is not simulated, because ngspice devices are silent in
   transient.
-* In the ``startup`` bench, the operating point of the chip before a supply ramp from 0 V converges
-  only through ngspice's transient fallback, which signoff notes in every run.
+* The benches simulate each drawn transistor as one instance with its fingers' count as m. The
+  kit scales the threshold and mobility mismatch with m, but draws the width and length offsets once
+  per instance, so the mismatch runs give each transistor one such draw where the drawn fingers
+  would each have one (design note "Fingers merged in the extracted netlists").

@@ -55,13 +55,14 @@ clock-gate cell, turns the replica off and lets bias_en follow wake.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 7bf25a9, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 4dd25f1, with an
 empty HOME. All six configurations (`narif`, `ota`, `caps`, `bank`, `bias` and `strongarm`) ended
-SIGNOFF PASS, and `signoff/pending` was empty. The whole run took 34 min 31 s on 8 free cores, over
-the 30 minutes that the project aims at (design note "CI time with every block drawn"). The
+SIGNOFF PASS, and `signoff/pending` was empty. The whole run took 19 min 49 s on 8 free cores
+(design notes "CI time with every block drawn" and "Fingers merged in the extracted netlists"). The
 transconductor, the capacitor array, the banks, the bias generator and the comparator in every bench
-are their drawn layouts, extracted with their capacitance. The replica's switches and the kit's
-cells are simulated from their schematics, and the wires between blocks are estimated loads.
+are their drawn layouts, extracted with their capacitance, with each transistor's fingers merged
+into one instance. The replica's switches and the kit's cells are simulated from their schematics,
+and the wires between blocks are estimated loads.
 Signoff labels such a run "schematic", because not every block is drawn, and labels a row whose
 blocks are all drawn, and the figures of the project's command benches, "configured". The column
 "simulated" says what each row was measured on. The limits are the specification's, and the
@@ -73,44 +74,44 @@ stand in the column of the corner they start from.
 |---|---|---|---|---|---|---|
 | fc_typ | 95 to 105 kHz | 100.3 |  |  | transistors, drawn cells extracted | schematic |
 | fc | 95 to 105 kHz | 100.3 | 99.11 | 99.62 | transistors, drawn cells extracted | schematic |
-| fc_mismatch | 95 to 105 kHz | 98.12 to 100.7 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc_mismatch | 95 to 105 kHz | 99.18 to 101.6 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
 | fc_stretch (stretch) | 97 to 103 kHz | 100.3 | 99.11 | 99.62 | transistors, drawn cells extracted | schematic |
-| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 98.12 to 100.7 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc_mismatch_stretch (stretch) | 97 to 103 kHz | 99.18 to 101.6 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
 | fc25_typ | 23.75 to 26.25 kHz | 25.04 |  |  | transistors, drawn cells extracted | schematic |
 | fc25 | 23.75 to 26.25 kHz | 25.04 | 24.64 | 24.98 | transistors, drawn cells extracted | schematic |
-| fc25_mismatch | 23.75 to 26.25 kHz | 24.49 to 25.15 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc25_mismatch | 23.75 to 26.25 kHz | 24.75 to 25.37 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
 | fc25_stretch (stretch) | 24.25 to 25.75 kHz | 25.04 | 24.64 | 24.98 | transistors, drawn cells extracted | schematic |
-| fc25_mismatch_stretch (stretch) | 24.25 to 25.75 kHz | 24.49 to 25.15 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
+| fc25_mismatch_stretch (stretch) | 24.25 to 25.75 kHz | 24.75 to 25.37 (10 samples) |  |  | transistors, drawn cells extracted | schematic |
 | dc_gain | >= 50 dB | 78.17 | 79.85 | 74.21 | extracted ota and bias | configured |
 | thd | <= -35 dB | -52.28 | -57.32 | -49.9 | transistors, drawn cells extracted | schematic |
 | thd_stretch (stretch) | <= -40 dB | -52.28 | -57.32 | -49.9 | transistors, drawn cells extracted | schematic |
-| wake | <= 25 us | 15.18 | 15.09 | 13.52 | transistors, drawn cells extracted | schematic |
+| wake | <= 25 us | 15.19 | 15.1 | 13.52 | transistors, drawn cells extracted | schematic |
 | noise | <= 150 uVrms | 99.92 | 101.5 | 104.6 | transistors, drawn cells extracted | schematic |
 | idd_active | <= 180 uA | 19.97 |  |  | transistors, drawn cells extracted | schematic |
 | idd_pd | <= 1 uA |  |  | 0.6687 | transistors, drawn cells extracted | schematic |
-| cmfb_pm | >= 45 deg | 68.28 | 73.2 | 62.53 | transistors, drawn cells extracted | schematic |
-| boost_n_pm | >= 45 deg | 77.2 | 78.4 | 76.39 | transistors, drawn cells extracted | schematic |
+| cmfb_pm | >= 45 deg | 68.28 | 73.44 | 62.53 | transistors, drawn cells extracted | schematic |
+| boost_n_pm | >= 45 deg | 77.2 | 78.38 | 76.39 | transistors, drawn cells extracted | schematic |
 | boost_p_pm | >= 45 deg | 68.81 | 71.11 | 66.53 | transistors, drawn cells extracted | schematic |
-| startup | <= 20 us | 4.943 | 6.398 | 3.688 | transistors, drawn cells extracted | schematic |
+| startup | <= 20 us | 4.943 | 6.348 | 3.689 | transistors, drawn cells extracted | schematic |
 | model_fc | <= 3 % | 0.9939 | 0.9116 | 1.176 | model against the transistors | schematic |
 | logic_bench | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | logic_reset | <= 0 | 0 |  |  | RTL in Icarus | configured |
 | flow_route | <= 0 | 0 |  |  | routed layout, extracted | configured |
 | flow_setup | >= 0 ns | 19.23 |  |  | routed layout, extracted | configured |
 | flow_hold | >= 0 ns | 0.1181 |  |  | routed layout, extracted | configured |
-| wake_from_sleep | <= 25 us | 15.08 | 14.94 | 13.52 | transistors, drawn cells extracted | schematic |
+| wake_from_sleep | <= 25 us | 15.08 | 14.93 | 13.52 | transistors, drawn cells extracted | schematic |
 | gm_per_side | 4.22 to 4.66 uS | 4.47 |  |  | extracted ota and bias | configured |
-| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 99.41 to 101.6 (10 samples) | transistors, drawn cells extracted | schematic |
+| fc_mismatch_fast_hot | 95 to 105 kHz |  |  | 99.3 to 101.3 (10 samples) | transistors, drawn cells extracted | schematic |
 | q_butterworth | 0.7036 to 0.7106 | 0.7068 | 0.7039 | 0.7102 | transistors, drawn cells extracted | schematic |
-| fc_mismatch_fast_hot_stretch (stretch) | 97 to 103 kHz |  |  | 99.41 to 101.6 (10 samples) | transistors, drawn cells extracted | schematic |
+| fc_mismatch_fast_hot_stretch (stretch) | 97 to 103 kHz |  |  | 99.3 to 101.3 (10 samples) | transistors, drawn cells extracted | schematic |
 | cal_code | 2 to 29 | 11 | 25 | 2 | transistors, drawn cells extracted | schematic |
 | fc_hot_wcs | 95 to 105 kHz |  | 99.9 |  | transistors, drawn cells extracted | schematic |
 | cal_code_hot_wcs | 2 to 29 |  | 27 |  | transistors, drawn cells extracted | schematic |
 | sink_margin | >= 50 mV |  |  | 53.99 | extracted ota and bias | configured |
-| rep_cmfb_pm | >= 45 deg | 63.69 | 79.59 | 57.52 | transistors, drawn cells extracted | schematic |
-| model_fc25 | <= 3 % | 0.1234 | 0.0899 | 0.07891 | model against the transistors | schematic |
-| startup_output | <= 25 us | 13.77 | 17.69 | 10.34 | transistors, drawn cells extracted | schematic |
-| sleep_entry | <= 1000 ns | 3.598 | 4.793 | 2.668 | transistors, drawn cells extracted | schematic |
+| rep_cmfb_pm | >= 45 deg | 63.69 | 69.98 | 57.52 | transistors, drawn cells extracted | schematic |
+| model_fc25 | <= 3 % | 0.1234 | 0.08988 | 0.07892 | model against the transistors | schematic |
+| startup_output | <= 25 us | 13.78 | 17.69 | 10.33 | transistors, drawn cells extracted | schematic |
+| sleep_entry | <= 1000 ns | 3.597 | 4.793 | 2.668 | transistors, drawn cells extracted | schematic |
 | thd25 | <= -35 dB | -46.99 | -51.77 | -44.85 | transistors, drawn cells extracted | schematic |
 | noise25 | <= 150 uVrms | 59.89 | 63.48 | 60.67 | transistors, drawn cells extracted | schematic |
 | wake25 | <= 100 us | 47.43 | 47.48 | 46.12 | transistors, drawn cells extracted | schematic |
@@ -124,16 +125,17 @@ goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 - fc25/fc is 0.2496 at typ, 0.2486 at slow_cold and 0.2507 at fast_hot. Asleep at fast_hot, the
   filter draws 2.07 nA from the vcm reference with `fsel` low and with it high.
 - The replica's common-mode loop, at code 29 (the highest code that any corner or crossing
-  reaches), has 63.7, 79.6 and 57.5 deg of phase margin at typ, slow_cold and fast_hot. At
-  slow_cold the operating points of `stab` at codes 0 and 31 converge only through ngspice's
-  transient fallback.
+  reaches), has 63.7, 70.0 and 57.5 deg of phase margin at typ, slow_cold and fast_hot. Every
+  operating point of `stab` converges by gmin stepping. Before the fingers were merged, the
+  points at slow_cold came from ngspice's transient fallback, which left the replica's plates
+  apart where the bench ties them at DC, and read 79.6 deg there.
 - The `model` bench finds codes 11, 27 and 2 by its own `.ac` search. There the Verilog-A model
   reads 99.32, 99.98 and 98.45 kHz against 100.32, 100.90 and 99.62 kHz on the transistors, and
   25.07, 25.12 and 25.00 kHz against 25.04, 25.09 and 24.98 kHz with `fsel` high, with Gm 4.489,
   4.931 and 4.043 uS.
 - The `logic` bench ran 37493 checks of the cocotb bench and checked 40392 output bits in the reset
   test.
-- The `flow` bench routed and timed `narif_cal` in 51 s. Its slack is 19.23 ns for setup and
+- The `flow` bench routed and timed `narif_cal` in 53 s. Its slack is 19.23 ns for setup and
   0.366 ns for hold at the slow corner, and 19.56 ns and 0.118 ns at the fast corner.
 - The run's five planted faults were each caught. The degeneration resistor at half its length
   fails `gm_per_side`, node 1's grounded capacitors in the array cut to node 2's count fail

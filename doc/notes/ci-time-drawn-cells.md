@@ -26,3 +26,6 @@ The benches of the whole filter now simulate Magic's netlists with each transist
 into one instance (design note "Fingers merged in the extracted netlists"). That takes the filter
 back to the schematics' device count, and `stab` at slow_cold finds every operating point by Newton.
 `stab` still steps its codes with `reset`, which now takes 61 to 83 s a corner.
+
+The clean-clone CI of revision 4dd25f1, with the fingers merged, took 1189 s (19 min 49 s) on 8
+cores, with every configuration SIGNOFF PASS.

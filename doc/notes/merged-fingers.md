@@ -49,3 +49,14 @@ last change; the before figures are those of the CI run of c65b331:
 
 The slow_cold `rep_cmfb_pm` of 69.98 deg is the figure on a true DC point; 79.6 deg came from the
 transient fallback. The three other margins at slow_cold agree within 0.2 deg.
+
+## CI
+
+The clean-clone CI of revision 4dd25f1 took 1189 s (19 min 49 s) on 8 cores, against 2054 s for
+c65b331: the spec stage of `narif` took 1032 s against 1770 s, and its faults 113 s against 251 s.
+No operating point of any bench fell back to ngspice's transient operating point; in c65b331 those
+of `stab` and `startup` at slow_cold did. At the three corners every figure moved by less than
+0.07%, but three at slow_cold from the two benches whose operating points fell back before:
+`rep_cmfb_pm` (69.98 deg against 79.59), `startup` (6.348 us against 6.398) and `cmfb_pm`
+(73.44 deg against 73.20). The mismatch rows moved because the instances, and so the draws,
+changed: fc_mismatch gives 99.18 to 101.65 kHz against 98.12 to 100.75 kHz.
