@@ -58,15 +58,20 @@ build/layout/%.gds: layout/%.py cells/%.spice
 	@mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $${PYTHON_EXE:-python3} layout/$*.py
 
+# drawn cells, extracted by Magic as the cells' own configurations sign them off; kept once the
+# merged netlists are made, because the model records read build/extracted/ota.spice
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
 # Magic's extraction of each drawn cell, with each transistor's fingers merged into one
 # instance (m), as the benches of the whole filter simulate it. It needs the layout to match its
 # schematic, so a planted fault that LVS must catch builds only the layout.
 merged: $(MERGED)
 
-build/merged/%.spice: build/layout/%.gds signoff/%.toml scripts/merge_fingers.py
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
 	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $*
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py $< $@
 
 # two of the kit's rules, measured on every drawn cell
 .PHONY: rules
@@ -117,9 +122,6 @@ build/model/narif_biquad.osdi: model/narif_biquad.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# drawn cells, extracted as signoff simulates them
-build/extracted/%.spice: build/layout/%.gds
-	signoff extract signoff/$*.toml $*
 
 # records on the model, too long for CI, committed under doc/records
 .PHONY: thd-sweep trim-search

@@ -20,17 +20,10 @@ usage: python3 scripts/merge_fingers.py EXTRACTED.spice OUT.spice
 import sys
 from collections import OrderedDict
 
+from area_estimate import parse_value
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 JUNCTION = ("ad", "as", "pd", "ps")
-
-
-def value(text):
-    """A SPICE number with an optional scale letter."""
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
 
 
 def split_device(line):
@@ -43,7 +36,7 @@ def split_device(line):
 
 def merge(lines):
     """The netlist with parallel fingers merged and shorted dummies left out."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     dropped = merged = 0
     for line in lines:
         if not line or line[0] not in "xX":
@@ -65,7 +58,6 @@ def merge(lines):
         key = (model, d, g, s, b, rest)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append((name, params))
     text = []
@@ -77,7 +69,7 @@ def merge(lines):
         fingers = groups[item]
         count = sum(float(p.get("m", "1")) for _, p in fingers)
         merged += len(fingers) - 1
-        mean = {k: sum(value(p.get(k, "0")) * float(p.get("m", "1")) for _, p in fingers) / count
+        mean = {k: sum(parse_value(p.get(k, "0")) * float(p.get("m", "1")) for _, p in fingers) / count
                 for k in JUNCTION}
         words = [fingers[0][0], d, g, s, b, model]
         words += ["%s=%.6g" % (k, mean[k]) for k in JUNCTION]

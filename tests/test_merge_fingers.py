@@ -33,10 +33,10 @@ def test_fingers_become_one_device_with_their_sums():
     assert nets == ["a", "b", "c", "vss"] and model == "sg13_lv_nmos"
     assert float(p["m"]) == 3 and p["w"] == "2u" and p["l"] == "1u"
     # m times the mean gives back the fingers' sum; X1 is drawn with drain and source swapped
-    assert 3 * mf.value(p["ad"]) == pytest.approx(1e-12 + 1e-12 + 1e-12)
-    assert 3 * mf.value(p["as"]) == pytest.approx(2e-12 + 3e-12 + 1e-12)
-    assert 3 * mf.value(p["pd"]) == pytest.approx(4e-6 + 4e-6 + 4e-6)
-    assert 3 * mf.value(p["ps"]) == pytest.approx(6e-6 + 8e-6 + 4e-6)
+    assert 3 * mf.parse_value(p["ad"]) == pytest.approx(1e-12 + 1e-12 + 1e-12)
+    assert 3 * mf.parse_value(p["as"]) == pytest.approx(2e-12 + 3e-12 + 1e-12)
+    assert 3 * mf.parse_value(p["pd"]) == pytest.approx(4e-6 + 4e-6 + 4e-6)
+    assert 3 * mf.parse_value(p["ps"]) == pytest.approx(6e-6 + 8e-6 + 4e-6)
     assert "C0 a vss 1f" in text and text[0] == ".subckt cell a b c vss"
 
 
@@ -63,7 +63,7 @@ def test_a_given_m_adds_up():
     (line,) = devices(text)
     p = params(line)
     assert merged == 1 and float(p["m"]) == 3
-    assert 3 * mf.value(p["ad"]) == pytest.approx(2e-12 + 4e-12)
+    assert 3 * mf.parse_value(p["ad"]) == pytest.approx(2e-12 + 4e-12)
 
 
 def test_shorted_dummies_are_left_out_and_capacitors_kept():
@@ -81,10 +81,10 @@ def test_shorted_dummies_are_left_out_and_capacitors_kept():
 
 
 def test_scale_letters():
-    assert mf.value("76f") == pytest.approx(76e-15)
-    assert mf.value("0.136p") == pytest.approx(0.136e-12)
-    assert mf.value("5.26206m") == pytest.approx(5.26206e-3)
-    assert mf.value("1e-12") == pytest.approx(1e-12)
+    assert mf.parse_value("76f") == pytest.approx(76e-15)
+    assert mf.parse_value("0.136p") == pytest.approx(0.136e-12)
+    assert mf.parse_value("5.26206m") == pytest.approx(5.26206e-3)
+    assert mf.parse_value("1e-12") == pytest.approx(1e-12)
 
 
 def test_blank_and_comment_lines_are_copied():
