@@ -57,13 +57,16 @@ Pins
      - to the ADC driver, 0.25 pF per side
    * - ``vcm``
      - in
-     - 0.4 V common-mode reference, through up to 10 kOhm
+     - 0.4 V common-mode reference, through 10 kOhm, with which the calibration's aim was set. A
+       stiffer vcm lowers the calibrated corner by the preload's pull that the design note
+       "Calibration aim" gives.
    * - ``cal_in``, ``cal_th``
      - in
-     - calibration references, 20 mV and 143.9 mV above vcm
+     - calibration references, 20 mV and 143.9 mV above vcm, each through at most 1 kOhm, the
+       source impedance of the benches
    * - ``clk``
      - in
-     - 1 MHz calibration clock
+     - 1 MHz calibration clock, which scales the calibrated corner (Calibration sequence)
    * - ``rst_n``
      - in
      - power-on reset, active low, asynchronous
@@ -106,14 +109,17 @@ Operating conditions
      - 0.25 pF
      -
 
-Only the ratio of cal_th - vcm to cal_in - vcm (about 7.2) sets the corner, so you can derive both
-references from one divider.
+The ratio of cal_th - vcm to cal_in - vcm (about 7.2) and the clock's frequency set the calibrated
+corner. You can derive both references from one divider if it drives cal_in and cal_th through at
+most 1 kOhm each.
 
 Calibration sequence
 --------------------
 
 You start calibration by releasing ``rst_n`` with ``clk`` running. The search then takes 63 clocks
-(63 us at 1 MHz) and needs no other input.
+(63 us at 1 MHz) and needs no other input. Each bit's ramp lasts 8 clock periods, so the calibrated
+corner follows the clock's frequency one for one and the clock's error adds to the corner's. The
+figures of this datasheet hold for an exact 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -495,18 +501,22 @@ the comparator are the drawn cells, extracted with their capacitance, in every b
 them. The model row compares the Verilog-A model with the transistors.
 
 The calibration lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss,
-1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. Both ends of the trim
-therefore keep two spare codes. Ten fixed-seed mismatch samples at typ give 99.18 to 101.65 kHz,
-and ten at fast_hot give 99.30 to 101.28 kHz, so the corner holds the stretch goal of 3% there. With
-``fsel`` high the same samples at typ give 24.75 to 25.37 kHz. The fitted Q after calibration is
-0.7068, 0.7039 and 0.7102 at typ, slow_cold and fast_hot.
+1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. At these corners, with the
+benches' source impedances (vcm through 10 kOhm, cal_in and cal_th through 1 kOhm), both ends of
+the trim therefore keep two spare codes. Known limitations describes a stiffer vcm. Ten fixed-seed
+mismatch samples at typ give 99.18 to 101.65 kHz, and ten at fast_hot give 99.30 to 101.28 kHz, so
+the corner holds the stretch goal of 3% there. With ``fsel`` high the same samples at typ give
+24.75 to 25.37 kHz. The fitted Q after calibration is 0.7068, 0.7039 and 0.7102 at typ, slow_cold
+and fast_hot.
 
 The reference ratio is set from the whole circuit. For each bit, the comparator's decision point
 moves with the charge that the mid-ramp chop shares with the replica's output wiring, with the
 preload's pull by the replica's common-mode loop, and with the ratio of the filter's corner to the
-replica's ramp. ``cal_th`` is 143.9 mV above vcm, which puts the decision point at fast_hot, where
-one code is coarsest (3.0%), half a code above 100 kHz, so the search rounds there. The design
-note "Calibration aim" lists the strobe residues of each bit at typ.
+replica's ramp. The pull depends on the source impedances of vcm and cal_th. With vcm through
+10 kOhm and cal_th through 1 kOhm, as in every bench, ``cal_th`` at 143.9 mV above vcm puts the
+decision point at fast_hot, where one code is coarsest (3.0%), half a code above 100 kHz, so the
+search rounds there. The design note "Calibration aim" lists the strobe residues of each bit at
+typ.
 
 The noise figure is from ``.noise`` with the code held, because ngspice devices are silent in
 transient, so the noise of the clocked calibration is not included. The wake figure is the slower
@@ -567,9 +577,12 @@ revision abf7d7a, with every drawn block extracted).
      - -198 ppm/K
      - 98.91 to 99.62 kHz (at 70 C)
 
-A part calibrated at one end of the temperature range stays within 2.4% of 100 kHz at the other
-end in these runs, the worst being typ calibrated at 70 C and cooled to 0 C. Calibrate again after
-power-on if your application needs the corner closer than that over temperature.
+In the runs of the table, with vcm through 10 kOhm and cal_in and cal_th through 1 kOhm, a part
+calibrated at one end of the temperature range stays within 2.4% of 100 kHz at the other end, the
+worst being typ calibrated at 70 C and cooled to 0 C. The table has no fast part calibrated cold.
+A part calibrated cold can drift further. With a stiffer vcm, a fast part calibrated at 0 C lands on
+code 1 and fails the 2.4% when heated to 70 C. Calibrate again after power-on if your application
+needs the corner closer than that over temperature.
 
 Untrimmed output offset
 -----------------------
@@ -804,9 +817,11 @@ These are known and open. None of them fails a row of the specification in the r
   (ss, 1.14 V, 0 C, bcs), which also lands at code 2, and 45.5 mV at slow_cold and code 26. Three
   lengths of the vrefn reference were tried (design note "Sink margin at the lowest code"), and a
   longer one costs the NMOS cascodes at ff with wcs passives more than it gains.
-* The trim keeps two spare codes at each end, with little more: the decision points sit 0.37 of a
-  code above code 2 at ss_bcs and 0.39 below code 30 at ff with wcs passives (design note "Trim
-  centring").
+* At the corners run, with vcm through 10 kOhm and cal_in and cal_th through 1 kOhm, the trim keeps
+  two spare codes at each end, with little more. The decision points sit 0.37 of a code above
+  code 2 at ss_bcs and 0.39 below code 30 at ff with wcs passives (design note "Trim centring").
+  With a stiffer vcm, a fast part calibrated at 0 C lands on code 1, outside the row cal_code, and
+  so do some fast parts under mismatch.
 * The mid-ramp chop is not parked and Crep's parasitics do not copy the nodes'. Both terms are the
   same fraction of the ramp at every corner and sit in ``cal_th``. The preload's pull by the
   replica's common-mode loop follows the code and the corner and spreads the decision points from

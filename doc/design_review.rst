@@ -241,3 +241,9 @@ extracted, and the README names the runs behind them.
      - ``stab`` breaks it at the ota's common-mode control, with Crep and the comparator on the
        plates, at code 29, the highest that any corner or crossing lands on.
      - The project's row rep_cmfb_pm at every corner.
+   * - R5-1
+     - A stiffer vcm, softer references or a slower clock lower the calibrated corner, and the
+       datasheet allowed them.
+     - minor
+     - The README and datasheet name the benches' source impedances and an exact 1 MHz clock.
+     - ``cal``

@@ -117,8 +117,11 @@ stand in the column of the corner they start from.
 | wake25 | <= 100 us | 47.43 | 47.48 | 46.12 | transistors, drawn cells extracted | schematic |
 
 `cal` lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss, 1.14 V,
-70 C with wcs passives, so both ends of the trim keep two spare codes. The fitted Q after
-calibration is 0.7068, 0.7039 and 0.7102, with f0 at 100.37, 99.61 and 99.20 kHz. The mismatch
+70 C with wcs passives, so at these corners both ends of the trim keep two spare codes. This holds
+for the benches' source impedances, vcm through 10 kOhm and cal_in and cal_th through 1 kOhm. With a
+stiffer vcm, a fast part calibrated at 0 C lands on code 1, outside the row cal_code, and so do some
+fast parts under mismatch. The fitted Q after calibration is 0.7068, 0.7039 and 0.7102, with f0 at
+100.37, 99.61 and 99.20 kHz. The mismatch
 rows run 10 fixed-seed samples at typ and at fast_hot, and every sample lands within the stretch
 goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 
@@ -175,11 +178,15 @@ configurations.
 | `vdd`, `vss` | supply | 1.2 V (1.14 to 1.32 V) |
 | `inp`, `inn` | in | signal, common mode 0.4 V, full scale 100 mVpp differential |
 | `outp`, `outn` | out | to the ADC driver, which loads each side with 0.25 pF |
-| `vcm` | in | 0.4 V common-mode reference from the ADC, through 10 kOhm |
-| `cal_in`, `cal_th` | in | calibration references, 20 mV and 143.9 mV above vcm; only their ratio sets the corner |
+| `vcm` | in | 0.4 V common-mode reference from the ADC, through 10 kOhm, with which the calibration's aim was set (a stiffer vcm lowers the calibrated corner by the preload's pull of the design note "Calibration aim") |
+| `cal_in`, `cal_th` | in | calibration references, 20 mV and 143.9 mV above vcm, each through at most 1 kOhm, the benches' source impedance |
 | `clk`, `rst_n`, `wake` | in | 1 MHz calibration clock, power-on reset, filter on |
 | `fsel` | in | corner select, static: low for 100 kHz, high for 25 kHz |
 | `code[4:0]`, `cal_done` | out | held trim code, search finished |
+
+The ratio of the two references and the clock's frequency set the calibrated corner. The ramp lasts
+8 clock periods, so the corner scales with the clock's frequency and the clock's error adds to the
+corner's. Every figure here holds for an exact 1 MHz.
 
 The top netlist `narif` (`netlists/narif.spice`) takes the logic's outputs before the kit's
 buffers that drive the switch gates, and returns the comparator's decision through a buffer. While
