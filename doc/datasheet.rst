@@ -501,22 +501,20 @@ the comparator are the drawn cells, extracted with their capacitance, in every b
 them. The model row compares the Verilog-A model with the transistors.
 
 The calibration lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss,
-1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. At these corners, with the
-benches' source impedances (vcm through 10 kOhm, cal_in and cal_th through 1 kOhm), both ends of
-the trim therefore keep two spare codes. Known limitations describes a stiffer vcm. Ten fixed-seed
-mismatch samples at typ give 99.18 to 101.65 kHz, and ten at fast_hot give 99.30 to 101.28 kHz, so
-the corner holds the stretch goal of 3% there. With ``fsel`` high the same samples at typ give
-24.75 to 25.37 kHz. The fitted Q after calibration is 0.7068, 0.7039 and 0.7102 at typ, slow_cold
-and fast_hot.
+1.14 V, 70 C with wcs passives, the legal point that needs the most Gm. At these corners and the
+source impedances of the Pins table, both ends of the trim therefore keep two spare codes. Known
+limitations describes a stiffer vcm. Ten fixed-seed mismatch samples at typ give 99.18 to
+101.65 kHz, and ten at fast_hot give 99.30 to 101.28 kHz, so the corner holds the stretch goal of
+3% there. With ``fsel`` high the same samples at typ give 24.75 to 25.37 kHz. The fitted Q after
+calibration is 0.7068, 0.7039 and 0.7102 at typ, slow_cold and fast_hot.
 
 The reference ratio is set from the whole circuit. For each bit, the comparator's decision point
 moves with the charge that the mid-ramp chop shares with the replica's output wiring, with the
 preload's pull by the replica's common-mode loop, and with the ratio of the filter's corner to the
-replica's ramp. The pull depends on the source impedances of vcm and cal_th. With vcm through
-10 kOhm and cal_th through 1 kOhm, as in every bench, ``cal_th`` at 143.9 mV above vcm puts the
-decision point at fast_hot, where one code is coarsest (3.0%), half a code above 100 kHz, so the
-search rounds there. The design note "Calibration aim" lists the strobe residues of each bit at
-typ.
+replica's ramp. The pull depends on the source impedances of vcm and cal_th. At those of the Pins
+table, which every bench uses, ``cal_th`` at 143.9 mV above vcm puts the decision point at
+fast_hot, where one code is coarsest (3.0%), half a code above 100 kHz, so the search rounds there.
+The design note "Calibration aim" lists the strobe residues of each bit at typ.
 
 The noise figure is from ``.noise`` with the code held, because ngspice devices are silent in
 transient, so the noise of the clocked calibration is not included. The wake figure is the slower
@@ -577,11 +575,11 @@ revision abf7d7a, with every drawn block extracted).
      - -198 ppm/K
      - 98.91 to 99.62 kHz (at 70 C)
 
-In the runs of the table, with vcm through 10 kOhm and cal_in and cal_th through 1 kOhm, a part
-calibrated at one end of the temperature range stays within 2.4% of 100 kHz at the other end, the
-worst being typ calibrated at 70 C and cooled to 0 C. The table has no fast part calibrated cold.
-A part calibrated cold can drift further. With a stiffer vcm, a fast part calibrated at 0 C lands on
-code 1 and fails the 2.4% when heated to 70 C. Calibrate again after power-on if your application
+In the runs of the table, at the source impedances of the Pins table, a part calibrated at one end
+of the temperature range stays within 2.4% of 100 kHz at the other end, the worst being typ
+calibrated at 70 C and cooled to 0 C. The table has no fast part calibrated cold. A part calibrated
+cold can drift further. With a stiffer vcm, the fast part calibrated at 0 C that Known limitations
+describes fails the 2.4% when heated to 70 C. Calibrate again after power-on if your application
 needs the corner closer than that over temperature.
 
 Untrimmed output offset
@@ -817,8 +815,8 @@ These are known and open. None of them fails a row of the specification in the r
   (ss, 1.14 V, 0 C, bcs), which also lands at code 2, and 45.5 mV at slow_cold and code 26. Three
   lengths of the vrefn reference were tried (design note "Sink margin at the lowest code"), and a
   longer one costs the NMOS cascodes at ff with wcs passives more than it gains.
-* At the corners run, with vcm through 10 kOhm and cal_in and cal_th through 1 kOhm, the trim keeps
-  two spare codes at each end, with little more. The decision points sit 0.37 of a code above
+* At the corners run and the source impedances of the Pins table, the trim keeps two spare codes
+  at each end, with little more. The decision points sit 0.37 of a code above
   code 2 at ss_bcs and 0.39 below code 30 at ff with wcs passives (design note "Trim centring").
   With a stiffer vcm, a fast part calibrated at 0 C lands on code 1, outside the row cal_code, and
   so do some fast parts under mismatch.

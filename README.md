@@ -118,12 +118,11 @@ stand in the column of the corner they start from.
 
 `cal` lands at code 11 at typ, 25 at slow_cold and 2 at fast_hot, and at code 27 on ss, 1.14 V,
 70 C with wcs passives, so at these corners both ends of the trim keep two spare codes. This holds
-for the benches' source impedances, vcm through 10 kOhm and cal_in and cal_th through 1 kOhm. With a
-stiffer vcm, a fast part calibrated at 0 C lands on code 1, outside the row cal_code, and so do some
-fast parts under mismatch. The fitted Q after calibration is 0.7068, 0.7039 and 0.7102, with f0 at
-100.37, 99.61 and 99.20 kHz. The mismatch
-rows run 10 fixed-seed samples at typ and at fast_hot, and every sample lands within the stretch
-goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
+at the source impedances of the Ports table. With a stiffer vcm, a fast part calibrated at 0 C
+lands on code 1, outside the row cal_code, and so do some fast parts under mismatch. The fitted Q
+after calibration is 0.7068, 0.7039 and 0.7102, with f0 at 100.37, 99.61 and 99.20 kHz. The
+mismatch rows run 10 fixed-seed samples at typ and at fast_hot, and every sample lands within the
+stretch goal of 3% at 100 kHz and at 25 kHz. The stretch rows gate nothing.
 
 - fc25/fc is 0.2496 at typ, 0.2486 at slow_cold and 0.2507 at fast_hot. Asleep at fast_hot, the
   filter draws 2.07 nA from the vcm reference with `fsel` low and with it high.
